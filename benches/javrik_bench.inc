@@ -1,0 +1,19 @@
+* javrik bench parts
+
+* 100 nA reference on its own supply, kit pmos output stage
+.subckt bench_reference IBIAS
+VREF VREF 0 1.2
+IREF DIODE 0 100n
+XMPD DIODE DIODE VREF VREF sg13_lv_pmos w=2u l=2u
+XMPO IBIAS DIODE VREF VREF sg13_lv_pmos w=2u l=2u
+CDIODE DIODE VREF 1p
+.ends bench_reference
+
+* L-section match, inductor tuned once at tt and Q of 17
+.subckt bench_match SOURCE RFIN
+.param lmatch=142n
+RS SOURCE S1 50
+RLOSS S1 S2 {2*3.14159265*915e6*lmatch/17}
+LM S2 RFIN {lmatch}
+CPAD RFIN 0 150f
+.ends bench_match
