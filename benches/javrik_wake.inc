@@ -2,8 +2,9 @@
 .csparam vdd_level={vdd}
 
 * The SR latch nodes hold a few fC, below the default chgtol, and with trtol at
-* 7 their steps lost truncation control and stalled at slow_cold.
-.option chgtol=1e-17
+* 7 their steps lost truncation control and stalled at slow_cold. 1e-15 was the
+* largest value that ran there, and costs the carrier 24 percent more points.
+.option chgtol=1e-15
 .include benches/javrik_bench.inc
 .include benches/javrik_logic_cosim.inc
 .include analog/javrik_afe.sp
@@ -31,11 +32,11 @@ save v(irq) v(pre_a) v(d)
 * carrier. The default of 7 gave late-sample envelopes within 0.2 mV of fixed
 * 50 ps steps.
 set xtrtol=7
-tran 1n 105u
+tran 1n 102u
 meas tran pre_a_fall when v(pre_a)=0.6 fall=1
-meas tran irq_peak max v(irq) from=30u to=105u
+meas tran irq_peak max v(irq) from=30u to=102u
 let pre_a_fall_us = pre_a_fall*1e6
-let irq = irq_peak > vdd_level/2
+let irq = irq_peak gt vdd_level/2
 echo "pre_a_fall_us = $&pre_a_fall_us"
 echo "irq = $&irq"
 .endc

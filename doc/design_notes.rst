@@ -108,7 +108,10 @@ The SR latch nodes hold a few fC, below ngspice's default charge tolerance,
 so their steps had no truncation control. In the ``offset`` bench the latch
 then flipped between two time points and gave trip errors of tens of mV. In
 the ``wakeup`` bench at slow_cold, run with trtol at 7, the step collapsed at
-a clock edge. The ``offset`` and wake benches set ``chgtol=1e-17``. The
+a clock edge. The ``offset`` bench sets ``chgtol=1e-17`` and the wake
+benches ``chgtol=1e-15``, the largest value with which the ``wakeup`` bench
+ran at slow_cold with trtol at 7. It costs the carrier 41 points a cycle
+instead of 33. The
 latch's NAND stacks take SB and RB on their bottom devices, because with them
 on top the latch remembered its last decision by over 10 mV at its input.
 
