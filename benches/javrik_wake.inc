@@ -32,9 +32,12 @@ save v(irq) v(pre_a) v(d)
 * carrier. The default of 7 gave late-sample envelopes within 0.2 mV of fixed
 * 50 ps steps.
 set xtrtol=7
-tran 1n 102u
+
+* The last bit's late decision is sampled at 101.25 us and IRQ is registered
+* on the next falling edge, at 103.75 us, so the run ends at 105 us.
+tran 1n 105u
 meas tran pre_a_fall when v(pre_a)=0.6 fall=1
-meas tran irq_peak max v(irq) from=30u to=102u
+meas tran irq_peak max v(irq) from=30u to=105u
 let pre_a_fall_us = pre_a_fall*1e6
 let irq = irq_peak gt vdd_level/2
 echo "pre_a_fall_us = $&pre_a_fall_us"

@@ -145,3 +145,36 @@ Averager precharge
 
 The VE end of R_A is VE itself, so it has no PRE_A switch. The switches sit
 at the three junctions and at VBASE.
+
+Integration method and the match
+--------------------------------
+
+Gear integration damps the tuned match. On bit 0 of the code at -48 dBm (tt,
+a 41 us run of the front end) gear with ``tran 1n`` gave a one level of
+14.2 mV and a VG swing of 32.7 mV peak to peak, where trapezoidal
+integration with trtol at 1 gave 17.9 mV and 37.3 mV, and the AC passive
+gain predicts 37.3 mV. The ``sens`` bench therefore uses trapezoidal
+integration with trtol at 1, at 84.5 CPU minutes a corner. The wake benches
+still use gear, so their envelope reads about 20 % low. That is on the safe
+side for ``wake`` at -30 dBm, where the late-sample margins are hundreds of
+millivolts, and the ``wake`` rows are pass or fail figures only.
+
+Sensitivity powers
+------------------
+
+A first ``sens`` run at -48, -42 and -36 dBm did not bracket the crossing at
+slow_cold, which lies near -51 dBm. The powers are now -54, -48 and -42 dBm,
+which bracket it at all three corners. Linear interpolation in dB between
+6 dB steps reads up to about 1 dB worse than the square-law curve between
+them.
+
+Wake run length
+---------------
+
+The first complete run of the configuration on a clean clone ended the wake
+runs at 102 us to save carrier time, and every ``wake`` run read IRQ = 0. A
+run of the whole circuit to 38 us at tt showed D high through the first one
+of the code, and the logic in ngspice with D changing at each decision, as
+the comparator drives it, raised IRQ at 103.77 us. The last bit's late
+decision is sampled at 101.25 us and IRQ is a register that is set on the
+next falling edge, so the wake runs end at 105 us again.
