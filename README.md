@@ -33,9 +33,9 @@ RTL in Icarus through ngspice's d_cosim in the wake and wakeup benches.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| wake_typical: IRQ on the code at -30 dBm | IRQ = 1 | WAKE_TT | | | `signoff sim ... wake --corner tt` |
-| wake_code: IRQ on the code at -30 dBm | IRQ = 1 | WAKE_TT | WAKE_SC | WAKE_FH | `signoff sim ... wake` at each corner |
-| wake_flipped: no IRQ, fourth bit inverted | IRQ = 0 | FLIP_TT | FLIP_SC | FLIP_FH | `signoff sim ... wake_flipped` at each corner |
+| wake_typical: IRQ on the code at -30 dBm | IRQ = 1 | still running at the end of the session | | | `signoff sim ... wake --corner tt` |
+| wake_code: IRQ on the code at -30 dBm | IRQ = 1 | still running at the end of the session | still running at the end of the session | 1 | `signoff sim ... wake` at each corner |
+| wake_flipped: no IRQ, fourth bit inverted | IRQ = 0 | 0 | 0 | 0 | `signoff sim ... wake_flipped` at each corner |
 | wake_silent: no IRQ without input | IRQ = 0 | 0 | 0 | 0 | clean-clone run |
 | sensitivity, BER 1e-3 (estimate) | -36 dBm or better | -47.6 dBm | -51.4 dBm | -45.0 dBm | `signoff sim ... sens` at each corner |
 | sensitivity, stretch | -42 dBm or better | -47.6 dBm | -51.4 dBm | -45.0 dBm | as above |
@@ -65,7 +65,7 @@ time of one run on one thread at tt (slow_cold and fast_hot are alike).
 | Bench | CPU time | Run |
 |---|---|---|
 | sens | 84.5 min | `signoff sim ... sens`, three transients of 100 us and the noise runs |
-| wake | WAKE_CPU | `signoff sim ... wake --corner tt`, 105 us |
+| wake | about 48 min | `signoff sim ... wake --corner tt`, 105 us |
 | wake_flipped | about 40 min | clean-clone run, 102 us |
 | wake_silent | about 4 min | clean-clone run |
 | wakeup | 2.5 min | `signoff sim ... wakeup --corner tt`, 212 us without carrier |
