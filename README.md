@@ -34,7 +34,7 @@ RTL in Icarus through ngspice's d_cosim in the wake and wakeup benches.
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | wake_typical: IRQ on the code at -30 dBm | IRQ = 1 | 1 | | | `signoff sim ... wake --corner tt` |
-| wake_code: IRQ on the code at -30 dBm | IRQ = 1 | 1 | still running at the end of the session | 1 | `signoff sim ... wake` at each corner |
+| wake_code: IRQ on the code at -30 dBm | IRQ = 1 | 1 | 0 (missed, pending) | 1 | `signoff sim ... wake` at each corner |
 | wake_flipped: no IRQ, fourth bit inverted | IRQ = 0 | 0 | 0 | 0 | `signoff sim ... wake_flipped` at each corner |
 | wake_silent: no IRQ without input | IRQ = 0 | 0 | 0 | 0 | clean-clone run |
 | sensitivity, BER 1e-3 (estimate) | -36 dBm or better | -47.6 dBm | -51.4 dBm | -45.0 dBm | `signoff sim ... sens` at each corner |
