@@ -1,17 +1,43 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
+KLAYOUT ?= klayout
 CONFIG = signoff/javrik.toml
+BLOCKS = javrik_detector javrik_averager javrik_preamp javrik_comparator
 
-.PHONY: all rtl test wake signoff clean
+.PHONY: all rtl layout reduced core-png test wake signoff clean
 
-all: rtl
+all: rtl layout
 
-rtl: build/rtl/javrik_logic.vvp
+rtl: build/rtl/javrik_logic.vvp build/rtl/javrik_logic_pair.vvp
 
 # plain vvp image, ngspice's ivlng shim loads its own ivlng.vpi at run time
 build/rtl/javrik_logic.vvp: rtl/javrik_logic.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s javrik_logic -o $@ $<
+
+# two copies in one d_cosim instance, for the wakeup bench's two PD phases
+build/rtl/javrik_logic_pair.vvp: rtl/javrik_logic.sv benches/javrik_logic_pair.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s javrik_logic_pair -o $@ $^
+
+# GDS of each drawn block, from the kit's PCells
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%_layout.py layout/javrik_core.py layout/javrik_kit.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -rd out=$(@D) -r layout/javrik_core.py
+
+# Magic's netlist of each drawn block, reduced for the whole-circuit benches
+reduced: $(BLOCKS:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/layout/%.gds analog/%.sp layout/javrik_reduce.py
+	mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/javrik_reduce.py build/extracted/$*.spice $@
+
+# picture of the drawn core, committed as doc/javrik_core.png
+core-png: $(BLOCKS:%=build/layout/%.gds)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=doc/javrik_core.png -r layout/javrik_png.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -19,8 +45,37 @@ test: rtl
 wake: rtl
 	signoff sim $(CONFIG) wake --corner tt
 
-signoff: rtl
+signoff: rtl reduced
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+RECORDS = records/javrik_records.toml
+RECORD_RUNS = build/records
+CROSSINGS = slow_cold_high_supply fast_hot_low_supply slow_cold_fast_passives fast_hot_slow_passives
+CROSSING_BENCHES = averager_tau preamp_trip comparator_decide detector_envelope headroom
+SENS_CORNERS = tt slow_cold fast_hot
+CIRCUITS = $(RECORDS) $(wildcard analog/*.sp) benches/javrik_bench.inc
+
+.PHONY: crossings sens-check
+
+# each block's shortest bench at the four crossings of the ranges, into doc/crossings.rst (make -j3)
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(RECORD_RUNS)/crossings/$(bench).%.cpu))
+	$(PYTHON) records/crossings.py $(RECORDS) $(RECORD_RUNS)/crossings doc/crossings.rst $(wildcard signoff/*.toml)
+
+# headroom judges the bias block, which is not drawn, so it runs on the schematics as in CI
+$(RECORD_RUNS)/crossings/%.cpu: $(CIRCUITS) $(wildcard benches/*.sp) $(DRAWN:%=build/layout/%.gds)
+	mkdir -p $(@D)
+	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) $(word 1,$(subst ., ,$*)) \
+		--corner $(word 2,$(subst ., ,$*)) -j 1 $(if $(filter headroom.%,$*),--schematic) \
+		--out $(RECORD_RUNS)/crossings/$* > $(RECORD_RUNS)/crossings/$*.out 2>&1
+
+# square-law check of the sensitivity at -54, -48 and -42 dBm, into doc/sens_scaling.rst (make -j3, an hour a corner)
+sens-check: $(SENS_CORNERS:%=$(RECORD_RUNS)/sens_scaling/%.cpu)
+	$(PYTHON) records/sens_scaling.py $(RECORDS) $(RECORD_RUNS)/sens_scaling doc/sens_scaling.rst
+
+$(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post.py benches/sens_front.cir benches/trip.cir
+	mkdir -p $(@D)
+	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) sens_scaling --corner $* -j 1 --schematic \
+		--out $(RECORD_RUNS)/sens_scaling/$* > $(RECORD_RUNS)/sens_scaling/$*.out 2>&1

@@ -1,5 +1,5 @@
 * javrik_afe
-* wire loads are estimates for the schematic and go once the core is drawn
+* wire loads on the nets between blocks are estimates, the blocks' own come from extraction
 
 .subckt javrik_front RFIN IBIAS PD PRE_G PRE_A OUTP OUTN VDDA VSS
 XBIAS IBIAS PD VBED VBT VDDA VSS javrik_bias

@@ -5,7 +5,11 @@
 XCC VG RFIN cap_cmim w=20u l=20u   ; 0.6 pF, divider loss under 1 dB against the gate
 
 * gate bias
-XRB VBED VG VSS rhigh w=0.5u l=308u   ; 1 Mohm, linear over the carrier and free of gate tunnelling
+* The bias element with VBED's diode drains charge coupled onto VG in about
+* 0.4 us at slow_cold. At 1 Mohm it took 1.5 us, so the charge that M_ED's
+* gate-drain capacitance couples at the end of a -30 dBm one still held VE low
+* at the next bit's late sample.
+XRB VBED VG VSS rhigh w=0.5u l=46.2u   ; about 150 kohm, linear over the carrier and free of gate tunnelling
 XMPG VBED PRE_G VG VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum size, its charge on VG reaches VE times g_m R_L
 
 * detector and load

@@ -2,12 +2,15 @@
 .subckt javrik_preamp VE VBASE VBT PD OUTP OUTN VDDA VSS
 
 * unequal pair, trip point at VBASE - VE = V_TH
-XM1 OUTP VE TAIL VSS sg13_lv_nmos w=11u l=2u  ; 22 um2, the wider side, 11:9 gives V_TH 12.3 mV at tt
-XM2 OUTN VBASE TAIL VSS sg13_lv_nmos w=9u l=2u ; 18 um2
+* Drawn as 1 um unit fingers, common-centroid. Single wide fingers of 11 and
+* 9 um tripped at 12.3 mV only through the narrow-width effect, and the same
+* 11:9 in unit fingers tripped at 6.4 mV.
+XM1 OUTP VE TAIL VSS sg13_lv_nmos w=13u l=2u ng=13  ; 26 um2, the wider side, 13:9 gives V_TH 11.7 mV at tt
+XM2 OUTN VBASE TAIL VSS sg13_lv_nmos w=9u l=2u ng=9 ; 18 um2
 
 * mirror load, diode on the VBASE side
-XM3 OUTN OUTN TOP VDDA sg13_lv_pmos w=12u l=2u ; 24 um2, wide for a low V_SG, M2 keeps 0.13 V at fast_hot
-XM4 OUTP OUTN TOP VDDA sg13_lv_pmos w=12u l=2u
+XM3 OUTN OUTN TOP VDDA sg13_lv_pmos w=12u l=2u ng=4 ; 24 um2, wide for a low V_SG, M2 keeps 0.13 V at fast_hot
+XM4 OUTP OUTN TOP VDDA sg13_lv_pmos w=12u l=2u ng=4
 
 * power-down header, the tail alone leaks tens of nA at fast_hot
 XMH TOP PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u

@@ -1,8 +1,8 @@
 * javrik bench parts
 
-* 100 nA reference on its own supply, kit pmos output stage
+* 100 nA reference on its own supply at the corner's level, kit pmos output stage
 .subckt bench_reference IBIAS
-VREF VREF 0 1.2
+VREF VREF 0 {vdd}
 IREF DIODE 0 100n
 XMPD DIODE DIODE VREF VREF sg13_lv_pmos w=2u l=2u
 XMPO IBIAS DIODE VREF VREF sg13_lv_pmos w=2u l=2u
@@ -15,5 +15,6 @@ CDIODE DIODE VREF 1p
 RS SOURCE S1 50
 RLOSS S1 S2 {2*3.14159265*915e6*lmatch/17}
 LM S2 RFIN {lmatch}
-CPAD RFIN 0 150f
+* pad and ESD, 150 fF less the 5.7 fF of Cc's bottom plate that extraction gives
+CPAD RFIN 0 144f
 .ends bench_match

@@ -1,10 +1,13 @@
 * whole circuit around the code, shared by the wake decks
 .csparam vdd_level={vdd}
+.csparam sent_code={sent}
 
+* Trapezoidal integration, because gear damps the tuned match and reads the
+* envelope low, the unsafe side for wake_flipped.
 * The SR latch nodes hold a few fC, below the default chgtol, and with trtol at
 * 7 their steps lost truncation control and stalled at slow_cold. 1e-15 was the
 * largest value that ran there, and costs the carrier 24 percent more points.
-.option chgtol=1e-15
+.option method=trap chgtol=1e-15
 .include benches/javrik_bench.inc
 .include benches/javrik_logic_cosim.inc
 .include analog/javrik_afe.sp
@@ -42,4 +45,37 @@ let pre_a_fall_us = pre_a_fall*1e6
 let irq = irq_peak gt vdd_level/2
 echo "pre_a_fall_us = $&pre_a_fall_us"
 echo "irq = $&irq"
+
+* decisions, read as the logic reads them, just before each falling edge
+if sent_code ge 0
+  * late samples, 2.8 us into each bit, against the bits sent
+  let errors = 0
+  let weight = 8192
+  let bit = 0
+  while bit < 14
+    let at = 36.2u + 5u*bit
+    meas tran decision find v(d) at=$&at
+    let read_bit = decision gt vdd_level/2
+    let sent_bit = floor(sent_code/weight) - 2*floor(sent_code/(2*weight))
+    let errors = errors + abs(read_bit - sent_bit)
+    let weight = weight/2
+    let bit = bit + 1
+  end
+  echo "decision_errors = $&errors"
+else
+  * every decision after PRE_A falls
+  let ones = 0
+  let count = 0
+  let at = 1.2u
+  while at < 104u
+    if at gt pre_a_fall + 1.25u
+      meas tran decision find v(d) at=$&at
+      let ones = ones + (decision gt vdd_level/2)
+      let count = count + 1
+    end
+    let at = at + 2.5u
+  end
+  echo "decisions_read = $&count"
+  echo "decisions_one = $&ones"
+end
 .endc

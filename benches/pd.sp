@@ -1,9 +1,10 @@
-* analog power-down current
+* analog power-down current, from VDDA and into IBIAS
 .include benches/javrik_bench.inc
 .include analog/javrik_afe.sp
 
 VDDA VDDA 0 {vdd}
-XREF IBIAS bench_reference
+XREF IREF bench_reference
+VIB IREF IBIAS 0
 VCLK CLKS 0 pulse(0 {vdd} 0 20n 20n 1.23u 2.5u)
 RCLK CLKS CLK 1k
 VPD PDS 0 {vdd}
@@ -17,10 +18,17 @@ XMATCH 0 RFIN bench_match
 XAFE RFIN IBIAS CLK PD PRE_G PRE_A D VDDA 0 javrik_afe
 
 .control
-save vdda#branch v(d)
+save vdda#branch vib#branch v(d) v(ibias)
 tran 2n 20u
-meas tran iavg avg vdda#branch from=10u to=20u
-let ivdd = -iavg*1e9
+meas tran isupply avg vdda#branch from=10u to=20u
+meas tran ireference avg vib#branch from=10u to=20u
+meas tran vibias avg v(ibias) from=10u to=20u
+let ivdda = -isupply*1e9
+let iibias = ireference*1e9
+let ivdd = ivdda + iibias
+echo "ivdda_na = $&ivdda"
+echo "iibias_na = $&iibias"
+echo "vibias_v = $&vibias"
 echo "ivdd_na = $&ivdd"
 .endc
 .end

@@ -35,10 +35,12 @@ module javrik_logic (
   assign listening = ~warmup[3];
 
   // code capture
-  // PD is asynchronous here, but the pins are static, so a metastable enable
-  // loads the same value either way.
+  // CODE loads on every falling edge of the warm-up, up to and including the
+  // one on which PRE_A falls, so a clock stopped in power-down or a PD pulse
+  // between two edges still loads it. PD sets the enable asynchronously, but
+  // the pins are static then, so a metastable enable loads the same value.
   always_ff @(negedge CLK)
-    if (PD) code <= CODE;
+    if (PRE_A) code <= CODE;
 
   // sampling at two per bit
   always_ff @(negedge CLK or posedge PD)

@@ -50,11 +50,11 @@ def test_late_baseline_error_moves_t_valid():
     assert t_valid(time, dv_mv, decision, clock, pd, pre_a) == pytest.approx(42.5 - 11.36, abs=0.02)
 
 
-def test_window_is_asymmetric():
+def test_window_is_two_millivolts_either_way():
     time, dv_mv, decision, clock, pd, pre_a = waveforms()
-    dv_mv[(time > 26.3e-6) & (time < 60.1e-6)] = 0.25 - 4.5
+    dv_mv[(time > 26.3e-6) & (time < 60.1e-6)] = 0.25 - 1.5
     assert t_valid(time, dv_mv, decision, clock, pd, pre_a) == pytest.approx(27.5 - 11.36, abs=0.02)
-    dv_mv[(time > 26.3e-6) & (time < 60.1e-6)] = 0.25 - 5.5
+    dv_mv[(time > 26.3e-6) & (time < 60.1e-6)] = 0.25 - 2.5
     assert t_valid(time, dv_mv, decision, clock, pd, pre_a) == pytest.approx(62.5 - 11.36, abs=0.02)
     dv_mv[(time > 26.3e-6) & (time < 60.1e-6)] = 0.25 + 2.5
     assert t_valid(time, dv_mv, decision, clock, pd, pre_a) == pytest.approx(62.5 - 11.36, abs=0.02)
@@ -64,6 +64,14 @@ def test_one_decision_moves_t_valid_past_its_edge():
     time, dv_mv, decision, clock, pd, pre_a = waveforms()
     decision[(time > 50.1e-6) & (time < 52.4e-6)] = VDD
     assert t_valid(time, dv_mv, decision, clock, pd, pre_a) == pytest.approx(52.5 - 11.36, abs=0.02)
+
+
+@pytest.mark.parametrize("shift", [1e-12, -1e-12])
+def test_one_is_charged_to_the_edge_that_made_it(shift):
+    time, dv_mv, decision, _, pd, pre_a = waveforms()
+    clock = square(time, 2.5e-6, shift, 1.25e-6)
+    decision[(time > 30.05e-6) & (time < 31.4e-6)] = VDD
+    assert t_valid(time, dv_mv, decision, clock, pd, pre_a) == pytest.approx(32.5 - 11.36, abs=0.02)
 
 
 @pytest.mark.parametrize("decision_first", [True, False])
@@ -108,15 +116,23 @@ def write_traces(folder, time, traces):
     np.savetxt(folder / "wakeup.txt", np.column_stack(columns))
 
 
-def test_script_prints_figures(tmp_path):
-    time, dv_mv, decision, clock, pd, pre_a = waveforms()
-    time, dv_mv, decision, clock, pd, pre_a = (x[::20] for x in (time, dv_mv, decision, clock, pd, pre_a))
-    write_traces(tmp_path, time, [dv_mv * 1e-3, dv_mv * 1e-3, decision, clock, pd, pre_a,
-                                  np.full_like(time, VDD)])
+@pytest.mark.parametrize("later", ["before", "after"])
+def test_script_prints_the_later_phase(tmp_path, later):
+    time, dv_mv, decision, clock, pd, pre_a = (x[::20] for x in waveforms())
+    late_decision = decision.copy()
+    late_decision[(time > 40.1e-6) & (time < 41.4e-6)] = VDD
+    traces = {"dv_before": dv_mv * 1e-3, "dv_after": dv_mv * 1e-3, "dv_op": np.full_like(time, 0.25e-3),
+              "d_before": decision, "d_after": decision, "clk": clock, "pd_before": pd, "pd_after": pd,
+              "pre_a_before": pre_a, "pre_a_after": pre_a, "level": np.full_like(time, VDD)}
+    traces[f"d_{later}"] = late_decision
+    write_traces(tmp_path, time, [traces[name] for name in wakeup_post.TRACES])
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["t_valid_us"]) == pytest.approx(27.5 - 11.36, abs=0.1)
+    assert float(figures[f"t_valid_{later}_us"]) == pytest.approx(42.5 - 11.36, abs=0.1)
+    assert float(figures["t_valid_us"]) == pytest.approx(42.5 - 11.36, abs=0.1)
+    other = "after" if later == "before" else "before"
+    assert float(figures[f"t_valid_{other}_us"]) == pytest.approx(27.5 - 11.36, abs=0.1)
 
 
 def test_missing_file_fails(tmp_path):
@@ -133,6 +149,6 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_wrong_column_count_fails(tmp_path):
-    np.savetxt(tmp_path / "wakeup.txt", np.zeros((200, 12)))
+    np.savetxt(tmp_path / "wakeup.txt", np.zeros((200, 14)))
     result = run_post(tmp_path)
     assert result.returncode != 0
