@@ -2,7 +2,7 @@
 .param pdbm=-30 awake=1 ve_level=0.9 vdiff=0
 .include benches/javrik_bench.inc
 .include analog/javrik_afe.sp
-.option method=trap trtol=7 chgtol=1e-15
+.option method=trap trtol=7
 
 * supply and reference
 VDDA VDDA 0 {vdd}
@@ -50,7 +50,7 @@ set vth_mv = "$&vth_mv"
 alterparam awake = 0
 reset
 save v(xfront.vbase) v(xfront.ve) v(xfront.xdet.vg) v(xfront.vbed)
-tran 1n 40.1u
+tran 10n 40.1u
 let dv = v(xfront.vbase) - v(xfront.ve)
 meas tran before avg dv from=31.9u to=32.1u
 meas tran late avg dv from=39.995u to=40.005u

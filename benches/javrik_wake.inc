@@ -38,8 +38,9 @@ set xtrtol=7
 
 * The last bit's late decision is sampled at 101.25 us and IRQ is registered
 * on the next falling edge, at 103.75 us, so the run ends at 105 us.
-tran 1n 105u
-meas tran pre_a_fall when v(pre_a)=0.6 fall=1
+tran 10n 105u
+let half = vdd_level/2
+meas tran pre_a_fall when v(pre_a)=$&half fall=1
 meas tran irq_peak max v(irq) from=30u to=105u
 let pre_a_fall_us = pre_a_fall*1e6
 let irq = irq_peak gt vdd_level/2

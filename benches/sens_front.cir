@@ -1,8 +1,8 @@
 * sens: front end at the silence operating point and through the code
 
-* Trapezoidal integration at trtol 3, because gear damps the tuned match. It
-* reads a 5 us one 1.2 percent low against trtol 0.2 on the front end at tt.
-.option method=trap trtol=3
+* Trapezoidal integration, because gear damps the tuned match. At trtol 7 it
+* reads a 5 us one about 2.4 percent low, on the pessimistic side here.
+.option method=trap trtol=7
 
 * supply and reference
 VDDA VDDA 0 {vdd}
@@ -76,7 +76,7 @@ foreach keyed 0 1
   alterparam keyed = $keyed
   reset
   save v(xfront.vbase) v(xfront.ve) v(env)
-  tran 1n 100.1u 34u
+  tran 10n 100.1u 34u
   let dv = v(xfront.vbase) - v(xfront.ve)
   let bit = 0
   while bit < 14

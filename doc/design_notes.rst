@@ -1,180 +1,316 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its
-cause and the fix. Figures name the run that gave them. All come from
-schematic simulations at the named corner.
+Each block is described in normal operation first, with its operating point
+at tt, and then with the design failures met while building it, each with
+its cause and fix. Figures name the run that gave them and say whether they
+come from the schematic or from the extracted layout. ``signoff sim`` runs
+are of ``signoff/javrik.toml`` unless another configuration is named.
 
-Gate leakage of M_ED
---------------------
+Bias
+----
 
-The gate current of M_ED (20 fingers of 1 um by 1 um, drain at 0.93 V) was
-3.3 pA at tt and 38 pA at fast_hot in a DC run of the device alone. That is
-about ten times the figure the architecture was reviewed with, and it comes
-mostly from the gate-drain overlap. The bias element must therefore be below
-about 80 Mohm at fast_hot to hold VG within 3 mV.
+IBIAS sinks the 100 nA reference through one blocking device, a minimum
+size lv NMOS driven by PD inverted, into a replica of M_ED: two stacked
+devices of five 1 um by 1 um fingers (10 um2), diode connected. Switches
+pass the replica's gate voltage to VBED, which biases the detector's gate,
+and to VBT, which biases the preamp's tail. In power-down the blocking device
+opens, IBIAS rises to the reference's compliance and clamps pull VBED and VBT
+to VSS, so the reference current stops. At tt the replica's gate sits near
+0.19 V (0.30 V at slow_cold, 0.08 V at fast_hot).
 
-The first bias element was a 0.15 um by 100 um NMOS held in strong inversion
-by VDDA, about 2 Mohm and linear over the carrier. Its own gate tunnelling
-current, 5.4 nA at 1 V across the oxide, flowed half into VG and lifted it
-6.3 mV above VBED at tt. A weak-inversion MOS resistor has a small gate
-voltage but rectifies the carrier (its conduction rises exponentially only
-when VG falls below VBED), which at -30 dBm would lift VG by tens of mV during
-ones. The bias element is now a 1 Mohm rhigh resistor. It is linear, has no
-gate, and its RC with Cc (0.6 us) is short against a bit, so no rectified
-charge is held from one bit to the next. VG - VBED is 3 uV at tt in the
-``gain`` bench's operating point. The cost is a wider noise band at VG,
-which the ``sens`` bench includes.
-
-Cc divider loss
----------------
-
-With Cc at 0.5 pF the loss from RFIN to VG was 1.76 dB in the ``gain``
-bench at tt, because the gate of the 15 um2 MOS resistor of the first cut
-added about 0.1 pF at VG. With the rhigh bias element and Cc at 0.6 pF the loss is 0.9 dB, and the
-passive gain is 23.4 dB at tt with the match inductor at 142 nH.
+The blocking device is the only one that sees the compliance voltage. An
+off lv NMOS with 1.32 V across at fast_hot leaks 0.52 nA at 0.15 um by
+0.13 um, 5.5 nA at 0.3 um by 0.5 um and 2.3 nA at 0.3 um by 5 um (DC runs of
+the device alone), because in this PDK the lv NMOS threshold falls with
+channel length (0.34 V at 0.13 um and 0.13 V at 0.5 um at fast_hot). The
+``pd`` bench gives 5.1 nA from VDDA and 0.51 nA into IBIAS at fast_hot with
+IBIAS at 1.32 V (``signoff sim ... pd --corner fast_hot``, schematic).
 
 Replica ratio
--------------
+~~~~~~~~~~~~~
 
-A replica of three parallel strings of three stacked 1 um by 1 um devices gave
-a ratio of 29 to M_ED's 15 fingers instead of 15, because the halo implants
-of the short units make a stack stronger than a single long device. The ratio
-was constant to 3 % over tt, slow_cold and fast_hot, so stacking was kept.
-The replica is now two stacked devices of five fingers each (10 um2), which
-gives 1.58 uA in M_ED's 20 fingers at all three corners.
+A replica of three parallel strings of three stacked 1 um by 1 um devices
+gave a ratio of 29 to M_ED's 15 fingers instead of 15, because the halo
+implants of the short units make a stack stronger than a single long device.
+The ratio was constant to 3 % over tt, slow_cold and fast_hot, so stacking
+was kept. The two stacked devices of five fingers give 1.58 uA in M_ED's
+20 fingers at all three corners.
 
-Precharge release residual
---------------------------
+Replica in power-down
+~~~~~~~~~~~~~~~~~~~~~
 
-With 0.3 um by 0.5 um switches, VBASE - VE rose to 1.9 mV after PRE_A opened
-in the ``wakeup`` bench at tt, close to the +2 mV bound of t_valid. The
-cause was the PRE_G switch: its channel charge lowered VG by 0.9 mV when it
-opened, VE rose by 4 mV, and VE had not settled again 2.5 us later when PRE_A
-opened. Both precharge switches are now of minimum size (0.15 um by
-0.13 um). The VG step fell to 0.17 mV and the residual to 0.4 mV at tt.
+The first bias block kept the replica diode connected in power-down, where
+it sank the whole reference (102.6 nA into IBIAS at fast_hot against 5.1 nA
+from VDDA). The replica now sits behind the blocking device described above.
+The bias still settles within the wake-up budget: at slow_cold VBED is within
+1.1 mV of its final value 3 us after PD falls and within 0.02 mV 4 us after
+(a front-end transient without carrier, schematic).
+
+Detector
+--------
+
+The RF input reaches the gate VG of M_ED through Cc (0.6 pF of cap_cmim, top
+plate on VG). VG is biased from VBED through a 150 kohm rhigh, and the PRE_G
+switch ties it to VBED during the warm-up. M_ED is 20 fingers of 1 um by
+1 um in weak inversion at 1.5 uA, loaded by R_L (180 kohm of rhigh) from a PD
+header and by C_E (0.5 pF). The carrier raises M_ED's mean current, so VE
+falls. At silence VE sits at 0.908 V at tt, 0.708 V at slow_cold and 1.107 V
+at fast_hot (``signoff sim ... headroom``, schematic). Over 30 mismatch
+samples at slow_cold VE stays between 0.668 V and 0.748 V (``signoff sim ...
+headroom --corner slow_cold``, schematic), above the preamp's 0.55 V floor.
+
+The passive gain from the matched source voltage to VG is 23.2 dB at tt on
+the extracted detector. The extracted layout adds 11.7 fF from VG to VSS and
+5.7 fF at Cc's bottom plate, so the bench's 150 fF pad estimate is 144 fF
+beside it and the inductor stays at the 142 nH chosen at tt. With them the
+match peaks at 911 MHz on the extracted core and at 940 MHz on the schematic.
+
+Gate bias element
+~~~~~~~~~~~~~~~~~
+
+The gate current of M_ED (20 fingers of 1 um by 1 um, drain at 0.93 V) was
+3.3 pA at tt and 38 pA at fast_hot in a DC run of the device alone, mostly
+through the gate-drain overlap, about ten times the figure the architecture
+was reviewed with. A pseudo-resistor, as the specification names, cannot hold
+VG against it. With two diode-connected 0.15 um by 10 um PMOS back to back in
+place of the rhigh, VG sits 60 mV above VBED at fast_hot and 28 mV at tt, and
+VE falls from 1.107 V to 0.655 V at fast_hot (``benches/pseudo_resistor.sp``,
+an operating point of the schematic). The first MOS bias element, a 0.15 um
+by 100 um NMOS held in strong inversion by VDDA, leaked its own gate current
+into VG and lifted it 6.3 mV at tt. A weak-inversion MOS resistor rectifies
+the carrier. The bias element is therefore an rhigh resistor, which is linear
+over the carrier and has no gate. VG - VBED at the silence operating point is
+0.4 uV at tt (``sens``, schematic).
+
+Charge on VG after a one
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 1 Mohm bias element, ``wake`` missed the code at slow_cold. The code's
+first one at -30 dBm drives VE down to about 35 mV and M_ED deep into triode,
+where its gate-drain capacitance is large. When the one ends, VE swings back
+by 0.65 V and couples charge onto VG. The 1 Mohm and VBED's diode (about
+300 kohm) drained it with a time constant of about 1.5 us, so VG was still
+1.24 mV high 2.8 us into the following zero and, with g_m R_L of about 15 at
+slow_cold, VBASE - VE was 13.9 mV against a trip point of 9.7 mV: the zero
+read one (``isi`` at slow_cold, schematic). A 150 kohm element drains it in
+about 0.5 us, and the same zero reads VBASE - VE = -5.2 mV with VG 0.009 mV
+above VBED. The ``isi`` bench keeps the case at every corner. A cascode on
+M_ED would also have removed the coupling, but needs a bias from more current
+and headroom at slow_cold. The lower resistance raised the passive gain by
+about 0.4 dB, because the 308 um resistor's body capacitance detuned the
+match more than the 150 kohm loads it.
 
 Power-down current
-------------------
+~~~~~~~~~~~~~~~~~~
 
-The ``pd`` bench gave 307 nA at fast_hot against the specification's 20 nA.
 VBED is only 80 mV at fast_hot, so M_ED with its gate at VSS still conducts
-about 0.2 uA, and the preamp's tail leaks tens of nA. A PMOS header driven
-by PD now opens R_L's supply, and another opens the preamp's mirror. The
-detector therefore has a PD port, which the architecture did not give it. The
-``pd`` bench now gives 13.3 nA at fast_hot. With R_L's supply open, VE falls
-towards VSS in power-down instead of staying at VDDA, so the precharge
-residual now pushes VBASE - VE towards zero rather than towards a false one.
+about 0.2 uA, which gave 307 nA in the first ``pd`` run. A PMOS header driven
+by PD opens R_L's supply, and another opens the preamp's mirror. The detector
+therefore has a PD port. With R_L's supply open, VE falls towards VSS in
+power-down, and when PD falls VE first rises towards VDDA before VBED has
+charged, so the precharge residual points towards a false one.
 
-Transient accuracy
-------------------
+Cc divider loss
+~~~~~~~~~~~~~~~
 
-A front-end transient at -30 dBm with ``reltol=1e-3`` gave envelope swings
-of 0.24 V where runs with ``reltol=1e-4`` gave 0.64 V, because the step
-control then skipped across carrier cycles. Every bench keeps
-``reltol=1e-4`` with gear integration. Leaving the maximum step to the
-truncation error (``tran 1n``) gave the same late-sample VBASE - VE as a
-fixed 50 ps step within 0.2 mV, with 1.26 million points instead of 2.48
-million and 14 CPU minutes instead of 21.
+With Cc at 0.5 pF the loss from RFIN to VG was 1.76 dB at tt, because the
+gate of the first MOS bias element added about 0.1 pF at VG. With the rhigh
+bias element and Cc at 0.6 pF the loss is 0.9 dB.
+
+Averager
+--------
+
+R_A is four rhigh sections of 8.25 Mohm (0.5 um by 2549 um each) from VE to
+VBASE, with C_A (3 pF of cap_cmim) at VBASE. PRE_A drives a PMOS switch from
+VE to each junction and to VBASE, so the body capacitance of R_A (about 1 pF)
+is precharged along its length. The VE end is VE itself. tau_A is 117 us at
+tt, 186 us at slow_cold and 70 us at fast_hot on the extracted layout
+(``signoff run signoff/javrik_averager.toml``). Each section is drawn as 50
+straight segments of 51 um joined by Metal1, on one pitch across the four
+sections, with C_A beside the VBASE end and each switch under its junction.
+
+Precharge release residual
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 0.3 um by 0.5 um switches, VBASE - VE rose to 1.9 mV after PRE_A opened
+in ``wakeup`` at tt, close to the +2 mV bound of t_valid. The PRE_G switch's
+channel charge lowered VG by 0.9 mV when it opened and VE had not settled
+2.5 us later. Both precharge switches are now of minimum size. The residual
+is 0.2 mV at tt at both PD phases (``wakeup``, schematic).
+
+Extracted averager in the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts each of the 200 segments as its own rhigh device, with about
+1500 capacitors of a few attofarads between the segments' joints and pieces
+of floating metal. With that netlist a 2 us ``pd`` transient took 57 s of CPU
+against 2.1 s for the schematic, with the same 1017 time points: the
+attofarad capacitors slowed the matrix solution, and the run without them
+took 4 s. ``layout/javrik_reduce.py`` (``make reduced``) now merges the
+series segments into the four sections, moves each joint's capacitance to the
+nearer end of its section, drops the capacitors under 0.1 fF that couple
+floating metal to its neighbours, and merges parallel MOS fingers. It keeps
+1225 fF of Magic's 1241 fF on the averager, and the same transient takes
+2.4 s. The whole-circuit configuration simulates the reduced netlists. The
+drawn blocks' own configurations simulate Magic's netlists as they are.
+
+Preamp
+------
+
+The preamp is a five-transistor OTA. M1 on VE (13 fingers of 1 um by 2 um)
+and M2 on VBASE (9 fingers) share a tail of 0.3 uA, three times the replica
+current, from a stacked pair on VBT. The PMOS mirror (M3, M4, four fingers of
+3 um by 2 um) has its diode on the VBASE side, and OUTP and OUTN feed the
+comparator. The unequal pair puts the trip point at VBASE - VE = V_TH, so
+silence reads zero. The DC trip is 11.7 mV at tt, 9.2 mV at slow_cold and
+13.9 mV at fast_hot, the same on the schematic and the extracted layout
+(``signoff run signoff/javrik_preamp.toml``). The pair is drawn in one row of
+unit fingers with a dummy at each end and at the centre, in an order that
+puts both centroids on the centre and gives both sides the same mean square
+distance from it. The mirror is drawn side by side with a dummy at each end.
+
+Preamp threshold and headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pair of 10 um and 7 um (L 2 um) tripped at 21.6 mV at tt, not at
+the 12 mV that n U_T ln(10/7) gives, because the pair runs closer to moderate
+inversion than assumed. At fast_hot, with VE at 1.107 V, the mirror's diode
+left M2 only 60 mV of drain-source voltage and the gain fell to 3.7. A mirror
+of 12 um by 2 um leaves M2 0.13 V at fast_hot with a gain of 18.
+
+Unit fingers and the narrow-width effect
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic's single fingers of 11 um and 9 um tripped at 12.3 mV, but the
+pair drawn as 1 um unit fingers, a true 11:9, tripped at 6.4 mV on the
+extracted layout (``signoff run signoff/javrik_preamp.toml``): about 6 mV of
+the schematic's trip came from the narrow-width effect of the wider single
+finger. The schematic now gives the pair and the mirror as the drawn fingers,
+and the pair is 13:9, which trips at 11.7 mV.
+
+Comparator
+----------
+
+The clock gate passes CLK to the StrongARM only while PD is low. The
+StrongARM evaluates OUTP against OUTN while CLK is high, and its SR latch
+holds D through the low phase. PD forces the latch to D = 0. The input pair is
+split into two units a side, placed common-centroid with a dummy at each end,
+and the cross-coupled pairs and precharge devices are mirrored about the same
+axis. The block's own row holds ten clocked decisions at +-10 mV around the
+preamp's output level right at every corner on the extracted layout
+(``signoff run signoff/javrik_comparator.toml``).
+
+Latch and time steps
+~~~~~~~~~~~~~~~~~~~~
+
+The SR latch nodes hold a few fC, below ngspice's default charge tolerance,
+so their time steps had no truncation control. In ``offset`` the latch then
+flipped between two time points and gave trip errors of tens of mV. In
+``wakeup`` at slow_cold with trtol at 7 the step collapsed at a clock edge,
+and with two copies of the front end it collapsed at tt too. ``offset`` sets
+``chgtol=1e-17`` and the wake, isi and wakeup benches ``chgtol=1e-15``.
+
+Latch memory
+~~~~~~~~~~~~
+
+The latch's NAND stacks take SB and RB on their bottom devices, because with
+them on top the latch remembered its last decision by over 10 mV at its
+input. The state-dependent load on SB and RB still biases each decision by
+its previous one, by 2 to 3 mV at the comparator's input at tt and 3 to 5 mV
+at fast_hot (schematic), so the block's row is held at +-10 mV, not +-2 mV.
+Through the preamp's gain of about 20 that is 0.1 to 0.25 mV at VBASE - VE,
+and the ``offset`` bench's clocked trip includes it.
+
+Layout coupling
+~~~~~~~~~~~~~~~
+
+In the first drawn comparator INN coupled 1.5 fF to DP against 0.04 fF from
+INP to DN, and every decision read zero. CLKG beside SB made every decision
+read one. Shields on VSS, input tracks of equal length and input units that
+face so that DP and DN alternate fixed both. SB and RB still differ by
+0.4 fF, which leaves the extracted comparator making wrong decisions at
++-5 mV.
+
+Power-down leakage of short devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nmos that are on in power-down are of minimum size, whose gate leakage is 50
+times lower than at 0.5 um length. The comparator's power-down current is
+3.7 nA at fast_hot, and 0.9 nA was measured with short off NMOS.
+
+Logic
+-----
+
+A two-flop synchroniser on falling CLK edges releases the logic 2.5 us to
+5 us after PD falls. The counter then holds PRE_G for three falling edges and
+PRE_A for four, both straight from counter flops. CODE is loaded on every
+falling edge while PRE_A is high, so loading spans power-down and the warm-up,
+and a clock stopped in power-down or a PD pulse between two edges still loads
+it. D is shifted in on every falling edge once PRE_A has fallen, and IRQ is
+set when either the even or the odd samples of the last 28 equal a nonzero
+CODE.
 
 Logic in the simulator
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 An adc_bridge with separate low and high thresholds gives x between them,
 and the logic took each CLK edge as two edges, so PRE_G fell after 7.4 us.
-The bridges now use one threshold at half the supply. Icarus also receives
-its first input values before any process waits on them, so PD high from
-time zero gave no reset. The logic's include holds PD low to the logic for
-the first 10 ns to give the reset an edge. A second d_cosim instance in one
-ngspice run crashed the simulator, so each wake case is a deck of its own.
+The bridges use one threshold at half the corner's supply. Icarus also
+receives its first input values before any process waits on them, so PD high
+from time zero gave no reset, and the logic's include holds PD low to the
+logic for the first 10 ns. A second d_cosim instance in one ngspice run
+crashed the simulator, so the ``wakeup`` bench, which needs two copies of the
+logic, runs both in one Icarus module.
 
-Preamp threshold and headroom
------------------------------
+Benches and simulation
+----------------------
 
-The first preamp pair of 10 um and 7 um (L 2 um) tripped at 21.6 mV at tt in
-a DC sweep of bias and preamp, not at the 12 mV that n U_T ln(10/7) gives,
-because the pair runs closer to moderate inversion than assumed. At fast_hot,
-with VE at its silence level of 1.107 V, the mirror's diode left M2 only
-60 mV of drain-source voltage and the gain fell to 3.7. The pair is now
-11 um and 9 um, which trips at 12.3 mV (tt), 10.7 mV (slow_cold) and 13.8 mV
-(fast_hot), and the mirror is 12 um by 2 um, whose lower V_SG leaves M2
-0.13 V at fast_hot with a gain of 18. The ``offset`` bench then gives a
-sigma of 1.62 mV over 30 samples at tt.
+Integration method and the match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Comparator latch and time steps
--------------------------------
-
-The SR latch nodes hold a few fC, below ngspice's default charge tolerance,
-so their steps had no truncation control. In the ``offset`` bench the latch
-then flipped between two time points and gave trip errors of tens of mV. In
-the ``wakeup`` bench at slow_cold, run with trtol at 7, the step collapsed at
-a clock edge. The ``offset`` bench sets ``chgtol=1e-17`` and the wake
-benches ``chgtol=1e-15``, the largest value with which the ``wakeup`` bench
-ran at slow_cold with trtol at 7. It costs the carrier 41 points a cycle
-instead of 33. The
-latch's NAND stacks take SB and RB on their bottom devices, because with them
-on top the latch remembered its last decision by over 10 mV at its input.
-
-Power-down leakage of short devices
------------------------------------
-
-In this PDK the lv NMOS threshold falls with channel length (0.34 V at
-0.13 um and 0.13 V at 0.5 um at fast_hot), so an off NMOS of 0.5 um leaks ten
-times more than one of 0.13 um. The rule of 0.5 um or more on every off
-device is kept in the first cut. The comparator's power-down current is
-3.7 nA at fast_hot with it, and 0.9 nA was measured with short off NMOS.
+Gear integration damps the tuned match. On bit 0 of the code at -48 dBm (tt)
+gear with ``tran 1n`` gave a one level of 14.2 mV and a VG swing of 32.7 mV
+peak to peak, where trapezoidal integration with trtol at 1 gave 17.9 mV and
+37.3 mV, which the AC passive gain predicts. Every carrier bench therefore
+uses trapezoidal integration: the wake and isi benches at trtol 7 with
+``chgtol=1e-15``, ``sens`` at trtol 3. A front-end transient with
+``reltol=1e-3`` gave envelope swings of 0.24 V where ``reltol=1e-4`` gave
+0.64 V, so every bench keeps ``reltol=1e-4``.
 
 Time step with the logic in the loop
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole
 circuit. With the logic's bridges the carrier took 65 points a cycle instead
-of 33, and a wake run at tt did not finish within 40 minutes. The wake decks
-set ``xtrtol=7``, which restores the step control that was checked against
-fixed 50 ps steps.
+of 33, so the wake decks set ``xtrtol=7``.
+
+Sensitivity from one transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three code transients at trtol 1 made ``sens`` cost 85 CPU minutes a corner.
+It now runs the code once, at a power near the corner's crossing (-47 dBm at
+tt, -50 dBm at slow_cold, -44 dBm at fast_hot), and once without carrier.
+The late samples' deviations from the carrier-free run are scaled in power by
+the square law and the margins to V_TH are taken after scaling, because
+V_TH does not scale. Where the one level at the run power is not above V_TH,
+or the figure lies more than 4 dB from it, the code runs again near the
+figure. V_TH is the clocked trip of a preamp and comparator copy at the
+silence level of VE, in a deck of its own, because that copy would double the
+cost of every carrier time point. The DC trip reads about 1.4 mV below the
+clocked one at tt.
+
+Wake run length
+~~~~~~~~~~~~~~~
+
+The last bit's late decision is sampled at 101.25 us and IRQ is a register
+that is set on the next falling edge, so the wake runs end at 105 us. A run
+that ended at 102 us read IRQ = 0 on every corner.
 
 Bench reference
----------------
+~~~~~~~~~~~~~~~
 
 The bench reference's PMOS mirror once stopped a run with "timestep too
 small" at its diode node. A 1 pF capacitor from the diode to the bench
-reference's own supply cleared it.
-
-Averager precharge
-------------------
-
-The VE end of R_A is VE itself, so it has no PRE_A switch. The switches sit
-at the three junctions and at VBASE.
-
-Integration method and the match
---------------------------------
-
-Gear integration damps the tuned match. On bit 0 of the code at -48 dBm (tt,
-a 41 us run of the front end) gear with ``tran 1n`` gave a one level of
-14.2 mV and a VG swing of 32.7 mV peak to peak, where trapezoidal
-integration with trtol at 1 gave 17.9 mV and 37.3 mV, and the AC passive
-gain predicts 37.3 mV. The ``sens`` bench therefore uses trapezoidal
-integration with trtol at 1, at 84.5 CPU minutes a corner. The wake benches
-still use gear, so their envelope reads about 20 % low. That is on the safe
-side for ``wake`` at -30 dBm, where the late-sample margins are hundreds of
-millivolts, and the ``wake`` rows are pass or fail figures only.
-
-Sensitivity powers
-------------------
-
-A first ``sens`` run at -48, -42 and -36 dBm did not bracket the crossing at
-slow_cold, which lies near -51 dBm. The powers are now -54, -48 and -42 dBm,
-which bracket it at all three corners. Linear interpolation in dB between
-6 dB steps reads up to about 1 dB worse than the square-law curve between
-them.
-
-Wake run length
----------------
-
-The first complete run of the configuration on a clean clone ended the wake
-runs at 102 us to save carrier time, and every ``wake`` run read IRQ = 0. A
-run of the whole circuit to 38 us at tt showed D high through the first one
-of the code, and the logic in ngspice with D changing at each decision, as
-the comparator drives it, raised IRQ at 103.77 us. The last bit's late
-decision is sampled at 101.25 us and IRQ is a register that is set on the
-next falling edge, so the wake runs end at 105 us again.
+reference's own supply cleared it. The reference's supply, the logic's
+output level and the code straps follow the corner's supply.

@@ -3,10 +3,16 @@ Design review
 
 The architecture was reviewed before any circuit was designed, from the
 requirements and the plan alone, by working concrete cases through it and
-recomputing its budgets. No circuit was simulated in the review. The table
-keeps each fault that was found, the fix taken into the plan and what now
-covers it in this project. A finding whose test belongs to a part that is not
-built yet is marked as not yet covered.
+recomputing its budgets. No circuit was simulated in that review. The first
+circuit was then reviewed from its netlists, benches and scripts with short
+single-block runs and one CI run (findings 11 to 18), the plan's fixes for
+those once more by reading and hand calculation (19 to 21), two further
+cases found by reading the plan and the specification (C1 and C2), and the
+changes of architecture that followed (22 to 26) by one reviewer who got only
+the specification and the changed plan and worked by hand calculation and a
+few single-block runs. The table keeps each fault that was found, the fix
+and what now covers it in this project. A finding whose test belongs to a
+part that is not built yet is marked as not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +39,7 @@ built yet is marked as not yet covered.
      - serious
      - The bias element holds VG within 3 mV of VBED at every corner. The
        measured leakage was ten times the review's estimate, so the element
-       is a 1 Mohm rhigh resistor (see the design notes).
+       is an rhigh resistor, now 150 kohm (finding 12, and the design notes).
      - ``sens`` prints ``vg_drop_mv`` at every corner, held by the project's
        row ``vg_drop`` (3 mV).
    * - 3
@@ -42,13 +48,15 @@ built yet is marked as not yet covered.
      - moderate
      - PRE_G falls at count 3 and PRE_A at count 4 straight from counter
        flops.
-     - ``wakeup`` with PD just after a falling CLK edge, at every corner.
+     - ``wakeup`` with PD just before and just after a falling CLK edge, at
+       every corner.
    * - 4
      - t_valid defined against a "final" value passed a receiver still
        reading ones, or failed one whose decisions were all valid.
      - serious
-     - t_valid needs every decision zero and VBASE - VE within -5 mV and
-       +2 mV of the silence operating point to the end of 200 us.
+     - t_valid needs every decision zero and VBASE - VE within -2 mV and
+       +2 mV of the silence operating point to the end of 200 us (the lower
+       bound was -5 mV until finding 16).
      - ``wakeup`` (the measurement has its own tests in
        ``tests/test_wakeup_post.py``).
    * - 5
@@ -71,8 +79,9 @@ built yet is marked as not yet covered.
        headroom at slow_cold.
      - moderate
      - The replica is 10 um2 (two stacked fingered devices).
-     - Not yet covered: the mismatch run of bias, detector and preamp at
-       slow_cold has not been run.
+     - ``headroom`` with 30 fixed-seed mismatch samples at slow_cold, held by
+       the project's rows ``ve_floor_mismatch`` (VE at least 0.55 V) and
+       ``tail_headroom_mismatch``.
    * - 8
      - In power-down both SR latch inputs sit high, so the latch state and
        its current were undefined.
@@ -83,7 +92,8 @@ built yet is marked as not yet covered.
      - A zero CODE woke on silence, and a change of CODE while listening
        could pass through a matching pattern.
      - moderate
-     - CODE is captured while PD is high and a zero code never matches.
+     - CODE is captured while the warm-up holds the logic (finding 17) and a
+       zero code never matches.
      - Not yet covered by a bench of the project: the logic's self-checking
        bench is not built.
    * - 10
@@ -93,3 +103,93 @@ built yet is marked as not yet covered.
      - CI is budgeted at 60 minutes on 8 cores, long benches set
        ``minutes`` and the planted fault aims at a short bench.
      - The README's table of run times and the CI log.
+   * - 11
+     - signoff starts runs in the order of the locked rows, so the third ``sens`` run (85 CPU minutes) waited for a wake run (45): about 130 minutes against the landing's 120. Gear integration also read the envelope 8 % low, the unsafe side for ``wake_flipped``.
+     - serious
+     - Trapezoidal integration in every carrier bench. ``sens`` from one code transient near the crossing and one carrier-free run, its trip in a deck of its own.
+     - The README's table of CPU times and the CI run's wall time.
+   * - 12
+     - ``wake_code`` missed at slow_cold: after the code's first one VE swung back and M_ED's gate-drain capacitance left VG 1.24 mV high 2.8 us into the next bit, so the zero read one (VBASE - VE 13.9 mV against a 9.7 mV trip).
+     - serious
+     - The gate bias element is 150 kohm, which with VBED's diode drains the charge in about 0.5 us (the zero then reads -5.2 mV).
+     - ``isi`` at every corner, held by the project's row ``zero_after_one``; ``wake`` at slow_cold.
+   * - 13
+     - ``wake_silent`` passed a dead receiver and ``wake_flipped`` one that misread the code.
+     - serious
+     - ``wake`` and ``wake_flipped`` count late-sample decisions that differ from the bits sent, ``wake_silent`` the decisions that read one after PRE_A falls and the decisions it read.
+     - The project's rows ``wake_decisions``, ``wake_flipped_decisions``, ``wake_silent_decisions`` and ``wake_silent_decisions_read`` at every corner.
+   * - 14
+     - ``wakeup_post.py`` charged a one to its falling edge less half a period, so the rising edge that made it, 120 fs later, counted as valid (18.65 us where 21.15 us is right).
+     - serious
+     - Each decision is tied by index to the rising edge that made it.
+     - ``tests/test_wakeup_post.py`` with edges shifted by 1 ps either way.
+   * - 15
+     - The replica stayed diode connected in power-down and sank the 100 nA reference (102.6 nA into IBIAS at fast_hot).
+     - serious
+     - The replica sits behind a blocking device that PD opens; ``pd`` adds the current into IBIAS.
+     - ``pd`` at fast_hot (5.6 nA); ``wakeup`` for the bias settling.
+   * - 16
+     - ``wakeup`` tested only PD just after a falling edge, the longest precharge, and its -5 mV bound would accept a residual that hides a one.
+     - moderate
+     - Both PD phases in one run, the later t_valid reported, the window -2 mV to +2 mV.
+     - ``wakeup``.
+   * - 17
+     - CODE was loaded only while PD was high, so a clock stopped in power-down or a short PD pulse left the old code.
+     - moderate
+     - CODE loads on every falling edge while PRE_A is high.
+     - Not yet covered: the logic's self-checking bench is not built.
+   * - 18
+     - ``sens`` took V_TH from the preamp's DC trip, about 0.4 dB optimistic, and the benches held the reference supply, the logic's level and the code straps at 1.2 V at every corner.
+     - moderate
+     - V_TH from the clocked trip at the corner; bench levels follow the corner's supply; wire loads on VG, R_A's junctions and the tail until drawn, then the extracted layout.
+     - ``sens``; every bench.
+   * - 19
+     - Scaling the margins themselves by the square law read up to 6.7 dB optimistic, because V_TH does not scale.
+     - serious
+     - The deviations from the carrier-free run are scaled, then the margins taken. The bench fails if the one level at its power is not above V_TH.
+     - ``tests/test_sens_post.py``; the three-power check in ``doc/sens_scaling.rst``.
+   * - 20
+     - With the replica gated off, IBIAS rises to the compliance voltage, where minimum-length switches were estimated to leak about 6 nA each.
+     - serious
+     - One blocking device between IBIAS and the rest. Measured, the minimum device leaks least (0.52 nA at fast_hot).
+     - ``pd`` at fast_hot.
+   * - 21
+     - The precharge residual points towards a false one, and every load on the 100 nA counts in the bias settling.
+     - moderate
+     - PRE_A falls one count later if the residual at slow_cold exceeds 1 mV.
+     - ``wakeup`` prints the residual at both phases; 0.2 mV at tt.
+   * - C1
+     - PD just before a falling edge puts PRE_A at 12.5 us; a slow bias then leaves a residual that reads one for about 50 us, which the longest precharge does not show.
+     - moderate
+     - As finding 16.
+     - ``wakeup`` at both phases, every corner.
+   * - C2
+     - CODE is not captured when CLK stops in power-down or the PD pulse falls between edges.
+     - moderate
+     - As finding 17. The port table states the rule.
+     - Not yet covered: the logic's self-checking bench.
+   * - 22
+     - ``sens`` at one fixed power fails a corner whose crossing lies above it, although the -36 dBm row is met.
+     - moderate
+     - The run power is set near each corner's crossing, and the code runs again near the figure when the one level does not clear V_TH or the figure lies more than 4 dB away.
+     - ``sens`` at every corner.
+   * - 23
+     - ``isi`` took the silence level of VE from an operating point solved in power-down, which put its trip 1.06 mV high at slow_cold.
+     - moderate
+     - The operating point is solved awake, as in ``sens``.
+     - ``isi``.
+   * - 24
+     - The plan's decision counts were printed but held by no row.
+     - minor
+     - The project's rows of finding 13.
+     - ``signoff run``.
+   * - 25
+     - When PD falls inside the synchroniser's recovery window PRE_A falls on the seventh falling edge, not the sixth, and CODE is loaded on it.
+     - minor
+     - The port table asks CODE to stay stable until the seventh falling edge after PD falls.
+     - Not yet covered: the logic's self-checking bench.
+   * - 26
+     - Scaled from -44 dBm to a -51 dBm crossing at slow_cold, the square law overstates the deviation by about 7 %, 0.3 dB optimistic.
+     - minor
+     - The run power lies near each corner's crossing (finding 22).
+     - ``doc/sens_scaling.rst``.

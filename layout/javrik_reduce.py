@@ -1,7 +1,8 @@
 """Reduce Magic's extracted netlist of a drawn block for the whole-circuit benches.
 
 Parallel MOS fingers on the same nets become one device with the summed
-width, junctions and finger count, and rhigh segments joined in series by
+width, junctions and finger count, dummies with every terminal on one rail
+are dropped, and rhigh segments joined in series by
 metal become one device with the summed length. The capacitance of a merged
 segment joint goes to the nearer end of its resistor, and capacitors that end
 on one net are dropped. Magic gives every finger and segment its own device
@@ -86,6 +87,9 @@ def merge_fingers(devices):
     for device in devices:
         if device.model not in MOS_MODELS:
             kept.append(device)
+            continue
+        if len(set(device.nets)) == 1:
+            # a dummy with every terminal on one rail carries no current
             continue
         drain, gate, source, bulk = device.nets
         key = (device.model, tuple(sorted((drain, source))), gate, bulk, device.parameters.get("l"))

@@ -37,6 +37,14 @@ def test_parallel_fingers_merge_in_either_orientation():
     assert merged["pd"] == "3.76u" and merged["ps"] == "6.06u"
 
 
+def test_shorted_dummies_are_dropped():
+    devices, *_ = reduced([
+        "X0 A G VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=1u",
+        "X1 VSS VSS VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=1u",
+    ])
+    assert [words[0] for words in devices] == ["X0"]
+
+
 @pytest.mark.parametrize("other", [
     "X1 A B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=1u",
     "X1 A G VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=2u",
