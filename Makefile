@@ -65,7 +65,8 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(RECORD_RUNS)/cros
 	$(PYTHON) records/crossings.py $(RECORDS) $(RECORD_RUNS)/crossings doc/crossings.rst $(wildcard signoff/*.toml)
 
 # headroom judges the bias block, which is not drawn, so it runs on the schematics as in CI
-$(RECORD_RUNS)/crossings/%.cpu: $(CIRCUITS) $(wildcard benches/*.sp) $(DRAWN:%=build/layout/%.gds)
+.SECONDEXPANSION:
+$(RECORD_RUNS)/crossings/%.cpu: $(CIRCUITS) benches/$$(firstword $$(subst ., ,$$*)).sp $(BLOCKS:%=build/layout/%.gds)
 	mkdir -p $(@D)
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) $(word 1,$(subst ., ,$*)) \
 		--corner $(word 2,$(subst ., ,$*)) -j 1 $(if $(filter headroom.%,$*),--schematic) \

@@ -9,8 +9,8 @@ single-block runs and one CI run (findings 11 to 18), the plan's fixes for
 those once more by reading and hand calculation (19 to 21), two further
 cases found by reading the plan and the specification (C1 and C2), and the
 changes of architecture that followed (22 to 26) by one reviewer who got only
-the specification and the changed plan and worked by hand calculation and a
-few single-block runs. The table keeps each fault that was found, the fix
+the specification and the changed plan, with the changed netlists as first
+built, and worked by hand calculation and a few single-block runs. The table keeps each fault that was found, the fix
 and what now covers it in this project. A finding whose test belongs to a
 part that is not built yet is marked as not yet covered.
 
