@@ -53,7 +53,7 @@ save v(xfront.vbase) v(xfront.ve) v(xfront.xdet.vg) v(xfront.vbed)
 tran 10n 40.1u
 let dv = v(xfront.vbase) - v(xfront.ve)
 meas tran before avg dv from=31.9u to=32.1u
-meas tran late avg dv from=39.995u to=40.005u
+meas tran late avg dv from=39.95u to=40.05u
 meas tran vg_late find v(xfront.xdet.vg) at=40u
 meas tran vbed_late find v(xfront.vbed) at=40u
 let late_mv = late*1e3

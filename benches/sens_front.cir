@@ -68,9 +68,10 @@ noise v(outpt, outnt) vdiff dec 20 1 10g
 echo "preamp_noise_v $&onoise_total" >> sens_op.txt
 
 * the wake-up sequence and the code, without and with the carrier
-* Each sample is the mean over ten carrier periods around it, because VE
-* carries some carrier ripple that the preamp does not pass. The envelope is
-* keyed in both runs, so that each sample says which bit it belongs to.
+* Each sample is the mean over 40 carrier periods around it, because VE
+* carries some carrier ripple that the preamp does not pass, and because the
+* zeros run at steps of up to 10 ns. The envelope is keyed in both runs, so
+* that each sample says which bit it belongs to.
 alterparam awake = 0
 foreach keyed 0 1
   alterparam keyed = $keyed
@@ -81,8 +82,8 @@ foreach keyed 0 1
   let bit = 0
   while bit < 14
     let sample = 35u + 5u*bit
-    let start = sample - 5/915e6
-    let stop = sample + 5/915e6
+    let start = sample - 20/915e6
+    let stop = sample + 20/915e6
     meas tran keyed_bit find v(env) at=$&sample
     meas tran level avg dv from=$&start to=$&stop
     echo "$keyed $&bit $&keyed_bit $&level" >> sens_tran.txt

@@ -285,6 +285,70 @@ Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole
 circuit. With the logic's bridges the carrier took 65 points a cycle instead
 of 33, so the wake decks set ``xtrtol=7``.
 
+Cost of the carrier
+~~~~~~~~~~~~~~~~~~~
+
+Device evaluation takes about 70 % of a carrier run's CPU (492 s of 687 s in
+a 37 us run of the whole circuit at tt), so the cost follows the Newton
+iterations. At -30 dBm trapezoidal integration took about 37 time points a
+carrier cycle, of which 27 % were rejected by the truncation-error control,
+and about 3 iterations a point. The table gives a 2.5 us burst through the
+front end alone at tt, from the ``isi`` deck's circuit started awake on the
+extracted core, each setting run once by ngspice outside the configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Rejected
+     - CPU
+     - VE at the end
+   * - trtol 7, chgtol 1e-15 (the wake benches)
+     - 85811
+     - 23533
+     - 219 s
+     - 0.167 V
+   * - chgtol at its default
+     - 80263
+     - 27258
+     - 178 s
+     - 0.173 V
+   * - trtol 12
+     - 71264
+     - 20708
+     - 193 s
+     - 0.177 V
+   * - reltol 3e-4
+     - 57482
+     - 16998
+     - 147 s
+     - 0.189 V
+   * - maximum step 35 ps
+     - 86074
+     - 1
+     - 171 s
+     - 0.157 V
+   * - maximum step 28 ps
+     - 107154
+     - 0
+     - 215 s
+     - 0.156 V
+   * - itl4 40
+     - 85811
+     - 23533
+     - 221 s
+     - 0.167 V
+
+A maximum step of 35 ps removes the rejections and lands within 0.6 % of a
+28 ps run, but ngspice applies it to the whole run, where the warm-up and
+the zeros of the code would then take 35 ps steps too. KLU gave the same
+points and 1 % less CPU in the whole circuit. ``xmu=0.3`` changed VE at the
+end of the burst from 0.167 V to 0.635 V and is not usable. The carrier
+benches therefore keep trtol 7 and take their maximum step of 10 ns from
+``tran``, which cut the warm-up's and the zeros' points tenfold. The front-end
+benches, which have no latch, leave chgtol at its default.
+
 Sensitivity from one transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -22,31 +22,6 @@ CAP_X = 177.0
 CAP_Y = 1.0
 CAP_SIDE = 44.72
 
-EXTRA_LAYERS = {"Metal5": (67, 0), "TopMetal1": (126, 0)}
-
-
-def via1(top, x, y):
-    """Via1 centred at (x, y), with Metal1 and Metal2 pads."""
-    kit.box(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    kit.box(top, "Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    kit.box(top, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def stack(layout, bottom, top_layer):
-    # javrik_kit.device passes every parameter as a string, which via_stack refuses for its counts
-    values = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2,
-              "vt1_columns": 1, "vt1_rows": 1}
-    cell = layout.create_cell("via_stack", "SG13_dev", values)
-    if cell is None:
-        raise RuntimeError(f"via_stack {bottom} to {top_layer} was not created")
-    return cell
-
-
-def extra(top, name, left, bottom, right, top_edge):
-    number, datatype = EXTRA_LAYERS[name]
-    top.shapes(top.layout().layer(number, datatype)).insert(pya.DBox(left, bottom, right, top_edge))
-
-
 def head(index):
     """Left edge of the lower head of segment index, counted over the whole array."""
     return index * PITCH + 0.02
@@ -61,20 +36,20 @@ def switch(top, device, tap, substrate, x, y):
     kit.box(top, "GatPoly", x + 0.3, y + 0.285, x + 0.6, y + 0.585)
     kit.box(top, "Cont", x + 0.37, y + 0.355, x + 0.53, y + 0.515)
     kit.box(top, "Metal1", x + 0.3, PREB_RAIL[0], x + 0.6, y + 0.565)
-    via1(top, x + 0.45, sum(PREB_RAIL) / 2)
+    kit.via1(top, x + 0.45, sum(PREB_RAIL) / 2)
 
     # drain to VE
     kit.box(top, "Metal1", x - 0.295, VE_RAIL[0], x - 0.005, y + 0.23)
-    via1(top, x - 0.15, sum(VE_RAIL) / 2)
+    kit.via1(top, x - 0.15, sum(VE_RAIL) / 2)
 
     # well and its tap
     kit.box(top, "NWell", x - 2.6, y - 0.31, x + 0.31, y + 1.18)
     kit.place(top, tap, x - 2.3, -3.95)
-    via1(top, x - 1.8, sum(VDDA_RAIL) / 2)
+    kit.via1(top, x - 1.8, sum(VDDA_RAIL) / 2)
 
     # substrate tap on VSS
     kit.place(top, substrate, x - 2.0, -7.64)
-    via1(top, x - 1.61, sum(VSS_RAIL) / 2)
+    kit.via1(top, x - 1.61, sum(VSS_RAIL) / 2)
 
 
 def inverter(top, pmos, nmos, tap, substrate, x):
@@ -85,26 +60,26 @@ def inverter(top, pmos, nmos, tap, substrate, x):
 
     # sources to the rails
     kit.box(top, "Metal1", x, -3.95, x + 0.29, -3.55)
-    via1(top, x + 0.145, -3.75)
+    kit.via1(top, x + 0.145, -3.75)
     kit.box(top, "Metal1", x, -7.45, x + 0.29, -7.05)
-    via1(top, x + 0.145, -7.25)
+    kit.via1(top, x + 0.145, -7.25)
 
     # input on the gate strip
     kit.box(top, "Cont", x + 0.51, -5.18, x + 0.67, -5.02)
     kit.box(top, "Metal1", x + 0.44, -5.3, x + 0.74, -4.9)
-    via1(top, x + 0.59, -5.1)
+    kit.via1(top, x + 0.59, -5.1)
 
     # output drains to PREB
     kit.box(top, "Metal1", x + 0.95, -7.4, x + 1.11, -3.6)
     kit.box(top, "Metal1", x + 0.885, PREB_RAIL[0], x + 1.175, PREB_RAIL[1])
-    via1(top, x + 1.03, sum(PREB_RAIL) / 2)
+    kit.via1(top, x + 1.03, sum(PREB_RAIL) / 2)
 
     # well and taps
     kit.box(top, "NWell", x - 2.3, -4.25, x + 1.5, -2.9)
     kit.place(top, tap, x - 2.0, -3.95)
-    via1(top, x - 1.5, sum(VDDA_RAIL) / 2)
+    kit.via1(top, x - 1.5, sum(VDDA_RAIL) / 2)
     kit.place(top, substrate, x - 2.0, -7.64)
-    via1(top, x - 1.61, sum(VSS_RAIL) / 2)
+    kit.via1(top, x - 1.61, sum(VSS_RAIL) / 2)
 
 
 def draw(layout):
@@ -120,8 +95,8 @@ def draw(layout):
     inverter_n = kit.device(layout, "nmos", w="0.3u", l="0.5u", ng="1")
     tap = kit.device(layout, "ntap1", w="1u", l="0.78u")
     substrate = kit.device(layout, "ptap1", w="0.78u", l="0.78u")
-    top_stack = stack(layout, "Metal2", "TopMetal1")
-    bottom_stack = stack(layout, "Metal2", "Metal5")
+    top_stack = kit.stack(layout, "Metal2", "TopMetal1")
+    bottom_stack = kit.stack(layout, "Metal2", "Metal5")
 
     # R_A, four sections on one pitch, each with both ends at the bottom
     # Each section is its own instance, as in the schematic, so that every junction can be
@@ -136,7 +111,7 @@ def draw(layout):
 
     # VE end of R_A down to the VE rail
     kit.box(top, "Metal1", head(0), VE_RAIL[0], head(0) + 0.46, -0.15)
-    via1(top, head(0) + 0.23, sum(VE_RAIL) / 2)
+    kit.via1(top, head(0) + 0.23, sum(VE_RAIL) / 2)
 
     # PRE_A switches under J1, J2, J3 and VBASE
     for index in range(1, SECTIONS + 1):
@@ -151,13 +126,13 @@ def draw(layout):
     kit.place(top, capacitor, CAP_X, CAP_Y)
     stack_x = CAP_X + 1.5
     kit.place(top, top_stack, stack_x, VBASE_Y)
-    extra(top, "TopMetal1", stack_x - 0.82, VBASE_Y - 0.82, stack_x + 0.82, CAP_Y + 1.0)
-    via1(top, last + 0.23, VBASE_Y)
+    kit.box(top, "TopMetal1", stack_x - 0.82, VBASE_Y - 0.82, stack_x + 0.82, CAP_Y + 1.0)
+    kit.via1(top, last + 0.23, VBASE_Y)
     kit.box(top, "Metal2", last, VBASE_Y - 0.3, stack_x + 0.35, VBASE_Y + 0.3)
     ground_x = CAP_X + 40.5
     ground_y = sum(VSS_RAIL) / 2
     kit.place(top, bottom_stack, ground_x, ground_y)
-    extra(top, "Metal5", ground_x - 0.5, ground_y - 0.35, ground_x + 0.5, CAP_Y)
+    kit.box(top, "Metal5", ground_x - 0.5, ground_y - 0.35, ground_x + 0.5, CAP_Y)
 
     # PRE_A inverter under C_A
     inverter_x = CAP_X + 5.0

@@ -36,30 +36,6 @@ HEADER_Y = LOAD_Y - 0.8
 LEFT = -1.0
 RIGHT = 32.2
 
-EXTRA_LAYERS = {"Metal5": (67, 0), "TopMetal1": (126, 0)}
-
-
-def extra(top, name, left, bottom, right, top_edge):
-    number, datatype = EXTRA_LAYERS[name]
-    top.shapes(top.layout().layer(number, datatype)).insert(pya.DBox(left, bottom, right, top_edge))
-
-
-def via1(top, x, y):
-    kit.box(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    kit.box(top, "Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    kit.box(top, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def stack(layout, bottom, top_layer):
-    # via_stack takes its counts as integers, which javrik_kit.device would turn into strings
-    values = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2,
-              "vt1_columns": 1, "vt1_rows": 1}
-    cell = layout.create_cell("via_stack", "SG13_dev", values)
-    if cell is None:
-        raise RuntimeError(f"via_stack {bottom} to {top_layer} was not created")
-    return cell
-
-
 def strip(index):
     """Centre of source or drain strip index of M_ED."""
     return DETECTOR_X + 0.15 + index * FINGER_PITCH
@@ -89,14 +65,14 @@ def detector(top, layout):
         x = strip(index)
         bus = VE_BUS if index % 2 else VSS_BUS
         kit.box(top, "Metal1", x - 0.13, DETECTOR_Y + 0.9, x + 0.13, bus[0] + 0.145)
-        via1(top, x, bus[0])
+        kit.via1(top, x, bus[0])
 
     # substrate ties at both ends
     substrate = kit.device(layout, "ptap1", w="1u", l="1u")
     for x in (DETECTOR_X - 2.8, DETECTOR_X + DETECTOR_WIDTH + 0.8):
         kit.place(top, substrate, x, DETECTOR_Y)
         kit.box(top, "Metal1", x + 0.37, DETECTOR_Y + 0.5, x + 0.63, VSS_BUS[0] + 0.145)
-        via1(top, x + 0.5, VSS_BUS[0])
+        kit.via1(top, x + 0.5, VSS_BUS[0])
 
 
 def coupling(top, layout):
@@ -104,13 +80,13 @@ def coupling(top, layout):
 
     # top plate up to the VG strip, kept clear of the bottom plate on Metal5
     stack_x, stack_y = DETECTOR_X + 3.0, DETECTOR_Y - 0.6
-    kit.place(top, stack(layout, "Metal1", "TopMetal1"), stack_x, stack_y)
-    extra(top, "TopMetal1", stack_x - 0.82, y + side - 2.0, stack_x + 0.82, stack_y + 0.82)
+    kit.place(top, kit.stack(layout, "Metal1", "TopMetal1"), stack_x, stack_y)
+    kit.box(top, "TopMetal1", stack_x - 0.82, y + side - 2.0, stack_x + 0.82, stack_y + 0.82)
 
     # bottom plate out to RFIN on the left edge
     rfin_x, rfin_y = LEFT + 0.35, y + side / 2
-    kit.place(top, stack(layout, "Metal2", "Metal5"), rfin_x, rfin_y)
-    extra(top, "Metal5", rfin_x - 0.35, rfin_y - 0.5, x, rfin_y + 0.5)
+    kit.place(top, kit.stack(layout, "Metal2", "Metal5"), rfin_x, rfin_y)
+    kit.box(top, "Metal5", rfin_x - 0.35, rfin_y - 0.5, x, rfin_y + 0.5)
     kit.pin(top, "Metal2", "RFIN", LEFT, rfin_y - 0.305, LEFT + 0.7, rfin_y + 0.305)
 
 
@@ -125,7 +101,7 @@ def gate_bias(top, layout):
     kit.box(top, "Metal1", BIAS_X - 1.34, BIAS_Y + 0.15, BIAS_X - 0.88, VG_STRIP[1])
 
     # VBED head, switch drain and the VBED port on one Metal2 run
-    via1(top, BIAS_X - 0.25, head_y)
+    kit.via1(top, BIAS_X - 0.25, head_y)
     kit.box(top, "Metal2", BIAS_X - 0.395, head_y - 0.145, RIGHT, head_y + 0.145)
     kit.pin(top, "Metal2", "VBED", RIGHT - 0.6, head_y - 0.145, RIGHT, head_y + 0.145)
 
@@ -133,7 +109,7 @@ def gate_bias(top, layout):
     switch_y = head_y - 0.15
     kit.place(top, kit.device(layout, "nmos", w="0.15u", l="0.13u", ng="1"), SWITCH_X, switch_y)
     kit.box(top, "Metal1", SWITCH_X + 0.02, switch_y + 0.02, SWITCH_X + 0.28, VG_STRIP[1])
-    via1(top, SWITCH_X + 0.72, head_y)
+    kit.via1(top, SWITCH_X + 0.72, head_y)
     kit.box(top, "Metal1", SWITCH_X + 0.575, head_y - 0.2, SWITCH_X + 0.865, head_y + 0.2)
 
     # switch gate contact below, out to PRE_G
@@ -142,7 +118,7 @@ def gate_bias(top, layout):
     kit.box(top, "Cont", SWITCH_X + 0.355, switch_y - 0.59, SWITCH_X + 0.515, switch_y - 0.43)
     pre_g_y = switch_y - 1.1
     kit.box(top, "Metal1", SWITCH_X + 0.29, pre_g_y - 0.145, SWITCH_X + 0.58, switch_y - 0.38)
-    via1(top, SWITCH_X + 0.435, pre_g_y)
+    kit.via1(top, SWITCH_X + 0.435, pre_g_y)
     kit.box(top, "Metal2", SWITCH_X + 0.29, pre_g_y - 0.145, RIGHT, pre_g_y + 0.145)
     kit.pin(top, "Metal2", "PRE_G", RIGHT - 0.6, pre_g_y - 0.145, RIGHT, pre_g_y + 0.145)
 
@@ -152,13 +128,13 @@ def filter_capacitor(top, layout):
 
     # top plate down to the VE bus
     stack_x = x + side / 2
-    kit.place(top, stack(layout, "Metal2", "TopMetal1"), stack_x, VE_BUS[0])
-    extra(top, "TopMetal1", stack_x - 0.82, VE_BUS[0] - 0.82, stack_x + 0.82, y + 2.0)
+    kit.place(top, kit.stack(layout, "Metal2", "TopMetal1"), stack_x, VE_BUS[0])
+    kit.box(top, "TopMetal1", stack_x - 0.82, VE_BUS[0] - 0.82, stack_x + 0.82, y + 2.0)
 
     # bottom plate down to the VSS bus, left of the first drain
     ground_x = DETECTOR_X - 1.0
-    kit.place(top, stack(layout, "Metal2", "Metal5"), ground_x, VSS_BUS[0])
-    extra(top, "Metal5", ground_x - 0.35, VSS_BUS[0], ground_x + 0.35, y)
+    kit.place(top, kit.stack(layout, "Metal2", "Metal5"), ground_x, VSS_BUS[0])
+    kit.box(top, "Metal5", ground_x - 0.35, VSS_BUS[0], ground_x + 0.35, y)
 
 
 def load(top, layout):
@@ -169,12 +145,12 @@ def load(top, layout):
 
     # VE head down to the VE bus
     kit.box(top, "Metal1", LOAD_X + 0.02, VE_BUS[0] - 0.145, LOAD_X + 0.48, LOAD_Y - 0.15)
-    via1(top, LOAD_X + 0.25, VE_BUS[0])
+    kit.via1(top, LOAD_X + 0.25, VE_BUS[0])
 
     # VTOP from the last head to the header drain
     last = LOAD_X + 3 * 0.86 + 0.25
-    via1(top, last, head_y)
-    via1(top, HEADER_X + 0.15, head_y)
+    kit.via1(top, last, head_y)
+    kit.via1(top, HEADER_X + 0.15, head_y)
     kit.box(top, "Metal2", last - 0.145, head_y - 0.145, HEADER_X + 0.295, head_y + 0.145)
 
     # PD header with its well tie
@@ -186,7 +162,7 @@ def load(top, layout):
     # source and well to VDDA
     kit.box(top, "Metal1", HEADER_X + 0.95, HEADER_Y + 0.7, tap_x + 0.5, HEADER_Y + 1.3)
     vdda_y = HEADER_Y + 1.0
-    via1(top, tap_x + 0.5, vdda_y)
+    kit.via1(top, tap_x + 0.5, vdda_y)
     kit.box(top, "Metal2", tap_x + 0.355, vdda_y - 0.145, RIGHT, vdda_y + 0.145)
     kit.pin(top, "Metal2", "VDDA", RIGHT - 0.6, vdda_y - 0.145, RIGHT, vdda_y + 0.145)
 
@@ -195,7 +171,7 @@ def load(top, layout):
     kit.box(top, "Cont", HEADER_X + 0.51, HEADER_Y + 2.4, HEADER_X + 0.67, HEADER_Y + 2.56)
     pd_y = HEADER_Y + 2.75
     kit.box(top, "Metal1", HEADER_X + 0.445, HEADER_Y + 2.3, HEADER_X + 0.735, pd_y + 0.145)
-    via1(top, HEADER_X + 0.59, pd_y)
+    kit.via1(top, HEADER_X + 0.59, pd_y)
     kit.box(top, "Metal2", HEADER_X + 0.445, pd_y - 0.145, RIGHT, pd_y + 0.145)
     kit.pin(top, "Metal2", "PD", RIGHT - 0.6, pd_y - 0.145, RIGHT, pd_y + 0.145)
 

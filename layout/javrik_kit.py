@@ -22,6 +22,8 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
 }
 
 
@@ -50,6 +52,16 @@ def device(layout, name, **parameters):
     return cell
 
 
+def stack(layout, bottom, top_layer):
+    """A 2 by 2 via_stack from bottom to top_layer, whose counts the kit takes as integers."""
+    values = {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2,
+              "vt1_columns": 1, "vt1_rows": 1}
+    cell = layout.create_cell("via_stack", "SG13_dev", values)
+    if cell is None:
+        raise RuntimeError(f"via_stack {bottom} to {top_layer} was not created")
+    return cell
+
+
 def place(top, cell, x, y, rotation=0, mirror=False):
     """Instance of cell at (x, y) in um."""
     transform = pya.DCplxTrans(1.0, rotation, mirror, x, y)
@@ -58,6 +70,13 @@ def place(top, cell, x, y, rotation=0, mirror=False):
 
 def box(top, name, left, bottom, right, top_edge):
     top.shapes(layer(top.layout(), name)).insert(pya.DBox(left, bottom, right, top_edge))
+
+
+def via1(top, x, y):
+    """Via1 centred at (x, y), with Metal1 and Metal2 pads."""
+    box(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, "Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box(top, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
 def pin(top, metal, net, left, bottom, right, top_edge):
