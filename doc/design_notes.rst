@@ -57,8 +57,9 @@ switch ties it to VBED during the warm-up. M_ED is 20 fingers of 1 um by
 header and by C_E (0.5 pF). The carrier raises M_ED's mean current, so VE
 falls. At silence VE sits at 0.908 V at tt, 0.708 V at slow_cold and 1.107 V
 at fast_hot (``signoff sim ... headroom``, schematic). Over 30 mismatch
-samples at slow_cold VE stays between 0.668 V and 0.748 V (``signoff sim ...
-headroom --corner slow_cold``, schematic), above the preamp's 0.55 V floor.
+samples at slow_cold VE stays between 0.642 V and 0.741 V (``headroom`` in
+the clean-clone CI run named in the README, extracted detector and preamp),
+above the preamp's 0.55 V floor.
 
 The passive gain from the matched source voltage to VG is 23.2 dB at tt on
 the extracted detector. The extracted layout adds 11.7 fF from VG to VSS and
@@ -361,8 +362,8 @@ V_TH does not scale. Where the one level at the run power is not above V_TH,
 or the figure lies more than 4 dB from it, the code runs again near the
 figure. V_TH is the clocked trip of a preamp and comparator copy at the
 silence level of VE, in a deck of its own, because that copy would double the
-cost of every carrier time point. The DC trip reads about 1.4 mV below the
-clocked one at tt.
+cost of every carrier time point. The DC trip reads about 1.1 mV below the
+clocked one (11.7 mV against 12.8 mV at tt in the CI run named in the README).
 
 Wake run length
 ~~~~~~~~~~~~~~~

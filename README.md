@@ -67,11 +67,91 @@ Departures from the specification and the architecture, with their runs in
 
 ## Results
 
-RESULTS
+The figures below come from one clean-clone run of `.ci/run` on commit
+991f616 (`bash .ci/run` with an empty HOME, CI=true, 8 cores), which ended
+SIGNOFF OPEN for the whole receiver and SIGNOFF PASS for each drawn block,
+with exit 0 after 74 minutes (4428 s). The detector, averager, preamp and comparator
+are their extracted layouts and the bias block is its schematic, so signoff
+reports each row of the whole receiver as met on the schematic. The logic
+runs as RTL in Icarus through ngspice's d_cosim in the wake and wakeup
+benches.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| IRQ on the code at -30 dBm, tt | IRQ = 1 | 1 |  |  |
+| IRQ on the code at -30 dBm | IRQ = 1 | 1 | 1 | 1 |
+| no IRQ on the code with bit 3 inverted | IRQ = 0 | 0 | 0 | 0 |
+| no IRQ without input | IRQ = 0 | 0 | 0 | 0 |
+| BER 1e-3 sensitivity (estimate) | -36 dBm or better | -47.6 dBm | -51.7 dBm | -43.6 dBm |
+| sensitivity, stretch | -42 dBm or better | -47.6 dBm | -51.7 dBm | -43.6 dBm |
+| passive gain, stretch | 15 dB or more | 23.2 dB | 23.4 dB | 23.0 dB |
+| offset sigma, 30 samples | 4 mV or less | 1.07 mV |  |  |
+| active analog current | 2.5 uA or less | 2.01 uA |  |  |
+| analog power-down current | 20 nA or less |  |  | 5.7 nA |
+| valid decisions after PD falls, later phase | 20 us or less | 16.15 us | 16.15 us | 16.15 us |
+| VG - VBED at silence (own row) | 3 mV or less | 0.0003 mV | 0.0000 mV | 0.0051 mV |
+| late decisions differing from the code (own row) | 0 | 0 | 0 | 0 |
+| late decisions differing from the flipped code (own row) | 0 | 0 | 0 | 0 |
+| decisions reading one without input (own row) | 0 | 0 | 0 | 0 |
+| decisions read without input (own row) | 30 or more | 31 | 31 | 31 |
+| margin of a zero after a -30 dBm one (own row) | 3 mV or more | 27.5 mV | 13.5 mV | 38.5 mV |
+| VE at silence, 30 mismatch samples (own row) | 0.55 V or more |  | 0.642 to 0.741 V |  |
+| preamp tail node, 30 mismatch samples (own row) | 150 mV or more |  | 336 to 426 mV |  |
+
+The sensitivity is an estimate. ngspice's devices are silent in transient,
+so the noise sigma at VBASE - VE comes from `.noise` at the silence operating
+point (plus the preamp's own noise referred to its input at its trip point),
+and the margins to V_TH come from one 915 MHz transient of the code through
+the front end, run near each corner's crossing (-47, -50 and -44 dBm), with
+the deviations from a carrier-free run scaled by the square law. V_TH is the
+clocked trip of the preamp and comparator at the corner (12.8 mV at tt,
+10.1 mV at slow_cold, 14.9 mV at fast_hot, about 1.1 mV above the preamp's DC
+trip). Comparator noise and offset are left out of the estimate. The
+scaling's check against transients at three powers has not been run (see
+`signoff/pending`).
+
+The drawn blocks' own configurations, in the same run, each ended SIGNOFF
+PASS with zero DRC errors and an LVS match:
+
+| Block | Row | tt | slow_cold | fast_hot | Area |
+|---|---|---|---|---|---|
+| detector | fall of VE for a 2 us burst at -40 dBm, 16.9 mV or more | 97.8 mV | 176.8 mV | 52.4 mV | 1609 um2 |
+| averager | tau_A, 50 to 250 us | 117.9 us | 186.4 us | 70.4 us | 13352 um2 |
+| preamp | DC trip V_TH, 8 to 16 mV | 11.7 mV | 9.2 mV | 13.9 mV | 1203 um2 |
+| comparator | wrong decisions at +-10 mV, 0 | 0 | 0 | 0 | 527 um2 |
+
+The four blocks' benches also met their limits at the four crossings of the
+ranges (`doc/crossings.rst`, `make crossings`, extracted layouts). Rows that
+are not met or not built yet are listed with their reasons in
+`signoff/pending`, which CI prints at the end of every run.
 
 ## Simulation cost
 
-COST
+CPU minutes of one ngspice run on one thread, read from the process table
+during the clean-clone run above (extracted core). A machine with only 2
+cores takes about half the total CPU time as wall time.
+
+| Bench | Runs | CPU minutes a run | Note |
+|---|---|---|---|
+| wake | 3 | 65.5 tt, 70.3 slow_cold, 61.3 fast_hot | whole circuit, 105 us, the code at -30 dBm |
+| wake_flipped | 3 | 57.4 tt, 61.1 slow_cold, 53.4 fast_hot | as wake, seven ones |
+| wake_silent | 3 | 0.7 to 0.8 | as wake, no carrier |
+| sens | 3 | 28.8 tt, 30.1 slow_cold, 29.0 fast_hot | front end and trip decks |
+| wakeup | 3 | 9.9 tt, 9.2 slow_cold, 9.2 fast_hot | two copies of the analog front end and the logic, 212 us |
+| isi | 3 | 5.5 tt, 5.5 slow_cold, 5.3 fast_hot | front end, one 5 us one |
+| offset | 30 | 0.8 to 1.0 | preamp and comparator |
+| iq, pd, gain, headroom | 1 to 30 | under 1 | |
+| detector_envelope | 3 | 2.4 to 2.6 | the detector's own configuration |
+| averager_tau, comparator_decide, preamp_trip | 3 each | under 0.5 | the blocks' own configurations |
+
+The run's simulations took about 540 CPU minutes in all, 430 of them in the
+six wake runs.
+
+The six wake runs set the wall time: signoff starts runs in the order of the
+locked rows, so they start together and the shorter runs fill the cores that
+are left. The cost of the carrier is measured in `doc/design_notes.rst`
+(Cost of the carrier). The targets of 35 CPU minutes for a wake run and 60
+minutes for CI are not met and are listed in `signoff/pending`.
 
 ## Set-up and commands
 
