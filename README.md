@@ -70,7 +70,8 @@ Departures from the specification and the architecture, with their runs in
 The figures below come from one clean-clone run of `.ci/run` on commit
 991f616 (`bash .ci/run` with an empty HOME, CI=true, 8 cores), which ended
 SIGNOFF OPEN for the whole receiver and SIGNOFF PASS for each drawn block,
-with exit 0 after 74 minutes (4428 s). The detector, averager, preamp and comparator
+with exit 0 after 74 minutes (4428 s), against the landing's limit of 120
+minutes. The detector, averager, preamp and comparator
 are their extracted layouts and the bias block is its schematic, so signoff
 reports each row of the whole receiver as met on the schematic. The logic
 runs as RTL in Icarus through ngspice's d_cosim in the wake and wakeup
