@@ -68,13 +68,8 @@ def compare(folder, powers):
     """Scaled figure from each power against the figure interpolated between them."""
     found = {}
     for power in powers:
-        where = os.path.join(folder, sens_post.power_name(power))
-        point = sens_post.read(os.path.join(where, "sens_op.txt"), sens_post.parse_operating_point)
-        trip = sens_post.read(os.path.join(where, "trip.txt"), sens_post.parse_trip)
-        samples = sens_post.read(os.path.join(where, "sens_tran.txt"), sens_post.parse_samples)
-        sigma = math.hypot(point["front_noise_v"], point["preamp_noise_v"] / point["preamp_gain"])
-        target = sens_post.Z_BER * sigma
-        found[power] = (samples, trip["vth_v"], target)
+        point, trip, samples = sens_post.read_run(os.path.join(folder, sens_post.power_name(power)))
+        found[power] = (samples, trip["vth_v"], sens_post.Z_BER * sens_post.sigma(point))
     vth, target = found[powers[0]][1], found[powers[0]][2]
     worst = [min(sens_post.margins(found[power][0], vth, 1.0)) for power in powers]
     reference = sens_post.interpolated(powers, worst, target)
@@ -116,11 +111,8 @@ def main():
 
 def first_estimate(folder):
     """(scaled figure, whether the one level at the run power clears V_TH)."""
-    point = sens_post.read(os.path.join(folder, "sens_op.txt"), sens_post.parse_operating_point)
-    trip = sens_post.read(os.path.join(folder, "trip.txt"), sens_post.parse_trip)
-    samples = sens_post.read(os.path.join(folder, "sens_tran.txt"), sens_post.parse_samples)
-    sigma = math.hypot(point["front_noise_v"], point["preamp_noise_v"] / point["preamp_gain"])
-    scale = sens_post.lowest_scale(samples, trip["vth_v"], sens_post.Z_BER * sigma)
+    point, trip, samples = sens_post.read_run(folder)
+    scale = sens_post.lowest_scale(samples, trip["vth_v"], sens_post.Z_BER * sens_post.sigma(point))
     estimate = point["power_dbm"] + 10 * math.log10(scale)
     one, _ = sens_post.margins(samples, trip["vth_v"], 1.0)
     return estimate, one > 0

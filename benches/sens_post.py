@@ -91,6 +91,18 @@ def read(path, parse):
         return parse(lines, where=path)
 
 
+def read_run(folder):
+    """(operating point, trip, samples) of one run's folder."""
+    return (read(os.path.join(folder, "sens_op.txt"), parse_operating_point),
+            read(os.path.join(folder, "trip.txt"), parse_trip),
+            read(os.path.join(folder, "sens_tran.txt"), parse_samples))
+
+
+def sigma(point):
+    """Noise at VBASE - VE: the front end's and the preamp's referred to its input."""
+    return math.hypot(point["front_noise_v"], point["preamp_noise_v"] / point["preamp_gain"])
+
+
 def margins(samples, vth, scale):
     """(one-level margin, zero-level margin) with the deviations scaled by scale."""
     levels = [(one, base + scale * (level - base)) for one, base, level in samples]
@@ -148,22 +160,20 @@ def power_name(power):
 def main(folder=None):
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
     try:
-        point = read(os.path.join(folder, "sens_op.txt"), parse_operating_point)
-        trip = read(os.path.join(folder, "trip.txt"), parse_trip)
-        samples = read(os.path.join(folder, "sens_tran.txt"), parse_samples)
+        point, trip, samples = read_run(folder)
     except (OSError, InputError) as error:
         print(f"sens_post: {error}", file=sys.stderr)
         return 1
 
     vth = trip["vth_v"]
     preamp_sigma = point["preamp_noise_v"] / point["preamp_gain"]
-    sigma = math.hypot(point["front_noise_v"], preamp_sigma)
+    noise = sigma(point)
     power = point["power_dbm"]
     try:
         one, zero = margins(samples, vth, 1.0)
         if one <= 0:
             raise InputError(f"the one level at {power:g} dBm is not above V_TH")
-        scale = lowest_scale(samples, vth, Z_BER * sigma)
+        scale = lowest_scale(samples, vth, Z_BER * noise)
     except InputError as error:
         print(f"sens_post: {error}", file=sys.stderr)
         return 1
@@ -172,7 +182,7 @@ def main(folder=None):
     one_at, zero_at = margins(samples, vth, scale)
     print(f"sensitivity_dbm = {level:.3f}")
     print(f"run_power_dbm = {power:.1f}")
-    print(f"sigma_mv = {sigma * 1e3:.4f}")
+    print(f"sigma_mv = {noise * 1e3:.4f}")
     print(f"sigma_front_mv = {point['front_noise_v'] * 1e3:.4f}")
     print(f"sigma_preamp_mv = {preamp_sigma * 1e3:.4f}")
     print(f"vth_mv = {vth * 1e3:.4f}")
