@@ -365,6 +365,16 @@ silence level of VE, in a deck of its own, because that copy would double the
 cost of every carrier time point. The DC trip reads about 1.1 mV below the
 clocked one (11.7 mV against 12.8 mV at tt in the CI run named in the README).
 
+Sample windows and the 10 ns step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the maximum step raised from 1 ns to 10 ns, the zeros of the code and
+the carrier-free run take steps of up to 10 ns, and ``sens``'s mean over ten
+carrier periods (11 ns) around a late sample held no time point: ngspice
+reported the measure out of interval and the bench failed at tt and
+slow_cold in a clean-clone CI run. The samples are now the mean over 40
+carrier periods (44 ns), and ``isi``'s late sample the mean over 100 ns.
+
 Wake run length
 ~~~~~~~~~~~~~~~
 
