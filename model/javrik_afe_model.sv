@@ -86,21 +86,19 @@ module javrik_afe_model #(
       end else begin
         found = $fscanf(fd, "%f\n", a);
         if (found != 1) $fatal(1, "bad line %s in %s", name, path);
-        case (name)
-          "r_l": r_l = a;
-          "i_ed": i_ed = a;
-          "vbed": vbed = a;
-          "n_vt": n_vt = a;
-          "gain": gain = a;
-          "tau_e": tau_e = a;
-          "tau_a": tau_a = a;
-          "tau_pre": tau_pre = a;
-          "vth": vth = a;
-          "offset": offset = a;
-          "sigma": sigma = a;
-          "ve_floor": ve_floor = a;
-          default: $fatal(1, "unknown parameter %s in %s", name, path);
-        endcase
+        if (name == "r_l") r_l = a;
+        else if (name == "i_ed") i_ed = a;
+        else if (name == "vbed") vbed = a;
+        else if (name == "n_vt") n_vt = a;
+        else if (name == "gain") gain = a;
+        else if (name == "tau_e") tau_e = a;
+        else if (name == "tau_a") tau_a = a;
+        else if (name == "tau_pre") tau_pre = a;
+        else if (name == "vth") vth = a;
+        else if (name == "offset") offset = a;
+        else if (name == "sigma") sigma = a;
+        else if (name == "ve_floor") ve_floor = a;
+        else $fatal(1, "unknown parameter %s in %s", name, path);
       end
     end
     $fclose(fd);
