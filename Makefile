@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 CONFIG = signoff/javrik.toml
 BLOCKS = javrik_detector javrik_averager javrik_preamp javrik_comparator
 
-.PHONY: all rtl layout reduced core-png test wake signoff clean
+.PHONY: all rtl layout reduced core-png test wake logic signoff clean
 
 all: rtl layout
 
@@ -44,6 +44,10 @@ test: rtl
 
 wake: rtl
 	signoff sim $(CONFIG) wake --corner tt
+
+# self-checking bench and reset test of the logic around the model, in Icarus
+logic:
+	sh tests/logic/run.sh
 
 signoff: rtl reduced
 	signoff run $(CONFIG)

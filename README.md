@@ -170,6 +170,7 @@ scripts and their tests.
 | `make layout` | draws the four blocks into `build/layout/` with KLayout |
 | `make reduced` | extracts each drawn block with Magic and reduces its netlist |
 | `make wake` | runs the whole circuit waking on the code at -30 dBm at the typical corner |
+| `make logic` | runs the logic's self-checking bench and reset test in Icarus around the real-number model |
 | `make signoff` | runs `signoff run signoff/javrik.toml` whole |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
@@ -186,5 +187,5 @@ scripts and their tests.
 | `benches/` | the ngspice decks and the measurement scripts |
 | `signoff/` | the whole receiver's configuration with the locked limits, one configuration a drawn block, and the list of open items |
 | `records/` | the configuration and scripts of the runs outside CI |
-| `tests/` | tests of the scripts, and the planted faults |
+| `tests/` | tests of the scripts, the logic's benches (`tests/logic/`), their inputs (`tests/cases/`) and the planted faults |
 | `doc/` | design notes, the design review table, the records and the layout picture |
