@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 CONFIG = signoff/javrik.toml
 BLOCKS = javrik_detector javrik_averager javrik_preamp javrik_comparator
 
-.PHONY: all rtl layout reduced core-png test wake signoff clean
+.PHONY: all rtl layout reduced core-png test wake signoff clean flow flow-png
 
 all: rtl layout
 
@@ -38,6 +38,20 @@ build/reduced/%.spice: build/layout/%.gds analog/%.sp layout/javrik_reduce.py
 # picture of the drawn core, committed as doc/javrik_core.png
 core-png: $(BLOCKS:%=build/layout/%.gds)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=doc/javrik_core.png -r layout/javrik_png.py
+
+# the correlator through the stock OpenROAD flow on two cores
+FLOW_RUN = build/flow
+FLOW_GDS = $(FLOW_RUN)/results/ihp-sg13g2/javrik_logic/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/javrik_flow.py $(FLOW_RUN)
+
+$(FLOW_GDS): rtl/javrik_logic.sv flow/javrik_flow.py flow/config.mk flow/javrik.sdc flow/tracks.tcl flow/fastroute.tcl
+	$(PYTHON) flow/javrik_flow.py $(FLOW_RUN)
+
+# picture of the routed correlator, committed as doc/javrik_logic_routed.png
+flow-png: $(FLOW_GDS) flow/routed_png.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(FLOW_GDS) -rd out=doc/javrik_logic_routed.png -r flow/routed_png.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
