@@ -126,6 +126,45 @@ ranges (`doc/crossings.rst`, `make crossings`, extracted layouts). Rows that
 are not met or not built yet are listed with their reasons in
 `signoff/pending`, which CI prints at the end of every run.
 
+## Logic layout
+
+The correlator and sequencer (`rtl/javrik_logic.sv`) go through the stock
+OpenROAD flow for ihp-sg13g2 in `$FLOW_HOME`, started by `flow/javrik_flow.py`
+in a run folder under `build/`. Yosys reads the SystemVerilog with read_slang.
+The flow repairs timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners on two cores. `flow/javrik.sdc` clocks CLK at 400 kHz
+with derates of 5 % early and late on cells and nets. D is taken to arrive up
+to 500 ns after the rising edge, and PRE_G, PRE_A and IRQ are required 500 ns
+before it. PD is asynchronous and CODE is static while it is loaded, so neither
+has a hold check, and both keep a maximum delay of half a period.
+
+![The routed correlator](doc/javrik_logic_routed.png)
+
+The picture is made by `make flow-png` from the flow's GDS.
+
+The script then times the routed layout in OpenROAD, one corner a session,
+with the parasitics that the flow extracted, and prints the worse of the
+setup and hold slack at each corner. Its routing figure adds the detailed
+router's remaining violations, the violations that check_antennas finds, and
+the errors of the kit's minimal DRC deck on the GDS (the flow's `make drc`).
+The deck's global density and coverage rules are printed apart
+(`drc_density_items`) and left out of that sum, because they are met by the
+chip's fill and not by a macro.
+
+The figures below come from `signoff sim signoff/javrik.toml flow --corner tt`
+on commit f2c5959, on the routed layout with OpenRCX parasitics.
+
+| Row | Limit | Figure | Setup | Hold |
+|---|---|---|---|---|
+| routing violations (router, antenna, DRC deck) | 0 | 0 | | |
+| worst slack, slow corner, 5 % derate | 0 ns or more | 0.739 ns | 748.58 ns | 0.739 ns |
+| worst slack, fast corner, 5 % derate | 0 ns or more | 0.246 ns | 749.34 ns | 0.246 ns |
+
+The routed block is 146 um by 146 um with 54 registers, 56 clock inverters,
+9 clock buffers and 107 buffers from timing repair (6283 um2 of cells, 52 %
+of the core). The deck's density and coverage rules gave 13 items. The run
+took 172 s of wall time and 206 s of CPU time on two cores.
+
 ## Simulation cost
 
 CPU minutes of one ngspice run on one thread, read from the process table
@@ -162,7 +201,9 @@ signed off, and SIGNOFF OPEN means that every failure is on the list in
 `signoff/pending`), ngspice 45 with d_cosim and Icarus's ivlng shim, Icarus
 Verilog 13, KLayout with Python, Magic, Netgen and the IHP SG13G2 PDK in
 `$PDK_ROOT/ihp-sg13g2`. Python 3 with numpy and pytest runs the measurement
-scripts and their tests.
+scripts and their tests. The logic layout needs the OpenROAD flow scripts in
+`$FLOW_HOME` with their ihp-sg13g2 platform, OpenROAD, Yosys with read_slang
+built in, GNU make and GNU time.
 
 | Command | What it does |
 |---|---|
@@ -174,6 +215,8 @@ scripts and their tests.
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
 | `make core-png` | draws `doc/javrik_core.png` from the layout |
+| `make flow` | places and routes the logic with the stock OpenROAD flow into `build/flow/` and prints its routing and slack figures |
+| `make flow-png` | draws `doc/javrik_logic_routed.png` from the flow's GDS |
 | `bash .ci/run` | what CI runs on a clean clone: installs what it uses, `make test`, every configuration in `signoff/`, then prints `signoff/pending` |
 
 ## Layout of the sources
@@ -183,8 +226,9 @@ scripts and their tests.
 | `analog/` | one SPICE subcircuit a block, and `javrik_afe.sp`, which joins them with estimated wire loads between blocks |
 | `layout/` | the KLayout script of the drawn blocks, its picture script and the netlist reduction |
 | `rtl/` | the correlator and sequencer, `javrik_logic.sv` |
+| `flow/` | the OpenROAD flow's design configuration, SDC and track settings, the flow script and its picture script |
 | `benches/` | the ngspice decks and the measurement scripts |
 | `signoff/` | the whole receiver's configuration with the locked limits, one configuration a drawn block, and the list of open items |
 | `records/` | the configuration and scripts of the runs outside CI |
 | `tests/` | tests of the scripts, and the planted faults |
-| `doc/` | design notes, the design review table, the records and the layout picture |
+| `doc/` | design notes, the design review table, the records and the layout pictures |
