@@ -350,6 +350,35 @@ benches therefore keep trtol 7 and take their maximum step of 10 ns from
 ``tran``, which cut the warm-up's and the zeros' points tenfold. The front-end
 benches, which have no latch, leave chgtol at its default.
 
+Two ways of limiting the step to 35 ps during the ones alone were tried on
+the same burst and on the wake deck at tt, and neither is used:
+
+- A pilot source keyed with the code. An XSPICE ``square`` or ``triangle``
+  source at 14.3 GHz during the ones adds a breakpoint at each of its
+  corners, and ngspice restarts the integration at first order and cuts the
+  step tenfold after every breakpoint. The burst had not finished after 12.7
+  CPU minutes (square) and 9.2 (triangle), against 3.6 without a pilot. A
+  ``d_osc`` pilot left the time points unchanged, because it does not limit
+  the analogue step. ``.option bypass=1`` gave the same time points and
+  iterations, as the OSDI devices are never bypassed.
+- Stopping the run at each edge of the carrier and resuming it with another
+  limit. ngspice reads the limit again on ``resume``, so ``.tran 35p 105u``
+  gives 35 ps during the ones and, with ``set nostepsizelimit``, a fiftieth of
+  the run (2.1 us) elsewhere. That limit also sets the smallest step to
+  1e-11 of it (21 as), and the latch's step fell below it at the first clock
+  edge after the first one (41.256 us at tt): ngspice stopped with
+  'Timestep too small'. A 35 ps window around every clock edge outside the
+  carrier would add about 300,000 points to a run, which takes back most of
+  the gain.
+
+The cost of a wake run is therefore set by the circuit: about 36,600 carrier
+cycles at -30 dBm, at least 31 points a cycle for the match's resonance to
+stay within 1 % (a 35 ps step shifts it by 0.34 %), and about 80 PSP
+devices, half of them in the comparator and the logic's buffers, evaluated
+about three times a point. The removal of every rejected point would bring a
+wake run from 65.5 to about 51 CPU minutes at tt, still above the 35-minute
+budget, and CI to about an hour.
+
 Sensitivity from one transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
