@@ -45,6 +45,11 @@ test: rtl
 wake: rtl
 	signoff sim $(CONFIG) wake --corner tt
 
+# parameter files in build/model/spec/model/CORNER/, beside each corner's figures
+.PHONY: model
+model:
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/model
+
 signoff: rtl reduced
 	signoff run $(CONFIG)
 

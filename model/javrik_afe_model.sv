@@ -15,116 +15,191 @@ module javrik_afe_model #(
     input  real  VSS
 );
 
+  localparam int MAX_DRAINS = 64;
   localparam int MAX_POINTS = 256;
   localparam int ANGLES = 64;
+  localparam int BISECTIONS = 40;
   localparam real R_SOURCE = 50.0;
   localparam real PI = 3.14159265358979;
 
-  // parameters at tt, replaced from the file named by PARAMS or +model_params
-  real r_l = 180.0e3;
-  real i_ed = 1.5e-6;
-  real vbed = 0.35;
-  real n_vt = 0.0336;
-  real gain = 10.0;
-  real tau_e = 0.09e-6;
-  real tau_a = 116.0e-6;
-  real tau_pre = 0.8e-6;
-  real vth = 12.0e-3;
+  // tt figures of the model bench, replaced from the file named by PARAMS or +model_params
+  real r_l = 183.6e3;
+  real i_ed = 1.593e-6;
+  real vbed = 0.1856;
+  real n_vt = 0.0321;
+  real gain = 14.54;
+  real tau_e = 0.135e-6;
+  real tau_a = 118.5e-6;
+  real tau_pre = 0.775e-6;
+  real vth = 12.79e-3;
   real offset = 0.0;
-  real sigma = 0.4e-3;
+  real sigma = 0.688e-3;
   real ve_floor = 0.05;
   real step = 20.0e-9;
 
-  // M_ED's drain current against its gate voltage
-  real table_vg [MAX_POINTS];
-  real table_id [MAX_POINTS];
-  int  points = 0;
+  // M_ED's drain current against its gate voltage, one slice for each drain voltage
+  real table_vd [MAX_DRAINS];
+  real table_vg [MAX_DRAINS][MAX_POINTS];
+  real table_id [MAX_DRAINS][MAX_POINTS];
+  int  points [MAX_DRAINS];
+  int  drains = 0;
 
   real ve_silence, swing, ve, vbase;
+  real cached_power = -1.0, cached_swing = 0.0;
   int  seed = SEED;
 
-  function automatic real drain_current(input real vg);
-    int k;
-    real f;
-    if (points < 2) return i_ed * $exp((vg - vbed) / n_vt);
-    if (vg <= table_vg[0]) return table_id[0] * $exp((vg - table_vg[0]) / n_vt);
-    for (k = 1; k < points; k++)
-      if (vg <= table_vg[k]) begin
-        f = (vg - table_vg[k-1]) / (table_vg[k] - table_vg[k-1]);
-        return $exp((1.0 - f) * $ln(table_id[k-1]) + f * $ln(table_id[k]));
-      end
-    return table_id[points-1];
+  function automatic real slice_current(input int d, input real vg);
+    int low, high, middle;
+    real share;
+    low = 0;
+    high = points[d] - 1;
+    if (vg <= table_vg[d][low]) return table_id[d][low] * $exp((vg - table_vg[d][low]) / n_vt);
+
+    // above the table the last segment is continued in current, not in its logarithm
+    if (vg >= table_vg[d][high])
+      return table_id[d][high] + (vg - table_vg[d][high]) *
+             (table_id[d][high] - table_id[d][high-1]) / (table_vg[d][high] - table_vg[d][high-1]);
+
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (vg < table_vg[d][middle]) high = middle;
+      else low = middle;
+    end
+    share = (vg - table_vg[d][low]) / (table_vg[d][high] - table_vg[d][low]);
+    return $exp((1.0 - share) * $ln(table_id[d][low]) + share * $ln(table_id[d][high]));
   endfunction
 
-  // envelope: mean drain current over one carrier cycle on R_L
-  function automatic real envelope(input real power);
-    real vg, sum;
+  // output characteristic, linear in the drain voltage between slices and down to zero
+  function automatic real drain_current(input real vg, input real vd);
+    int d;
+    real share;
+    if (vd <= 0.0) return 0.0;
+    if (drains == 0) return i_ed * $exp((vg - vbed) / n_vt) * (vd < ve_floor ? vd / ve_floor : 1.0);
+    if (vd <= table_vd[0]) return slice_current(0, vg) * vd / table_vd[0];
+    for (d = 1; d < drains; d++)
+      if (vd <= table_vd[d]) begin
+        share = (vd - table_vd[d-1]) / (table_vd[d] - table_vd[d-1]);
+        return (1.0 - share) * slice_current(d - 1, vg) + share * slice_current(d, vg);
+      end
+    return slice_current(drains - 1, vg);
+  endfunction
+
+  // mean drain current over one carrier cycle at the gate
+  function automatic real cycle_current(input real amplitude, input real vd);
+    real sum;
     int k;
-    if (power <= 0.0) return 0.0;
-    vg = gain * $sqrt(2.0 * R_SOURCE * power);
     sum = 0.0;
-    for (k = 0; k < ANGLES; k++) sum += drain_current(vbed + vg * $cos(2.0 * PI * (k + 0.5) / ANGLES));
-    envelope = r_l * (sum / ANGLES - drain_current(vbed));
-    if (envelope > ve_silence - ve_floor) envelope = ve_silence - ve_floor;
+    for (k = 0; k < ANGLES; k++)
+      sum += drain_current(vbed + amplitude * $cos(2.0 * PI * (k + 0.5) / ANGLES), vd);
+    return sum / ANGLES;
+  endfunction
+
+  // VE where R_L's load line meets the cycle's mean output characteristic
+  function automatic real load_line(input real amplitude);
+    real low, high, level;
+    low = 0.0;
+    high = VDDA - VSS;
+    repeat (BISECTIONS) begin
+      level = 0.5 * (low + high);
+      if (VDDA - VSS - r_l * cycle_current(amplitude, level) > level) low = level;
+      else high = level;
+    end
+    return VSS + 0.5 * (low + high);
+  endfunction
+
+  // fall of VE for an available power at RFIN, with V_g = A sqrt(2 R_s P)
+  function automatic real envelope(input real power);
+    if (power <= 0.0) return 0.0;
+    if (power != cached_power) begin
+      cached_power = power;
+      cached_swing = ve_silence - load_line(gain * $sqrt(2.0 * R_SOURCE * power));
+    end
+    return cached_swing;
   endfunction
 
   task automatic read_params(input string path);
     int fd, found;
     string name;
-    real a, b;
+    real value, current;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model parameters %s cannot be read", path);
     while (!$feof(fd)) begin
       found = $fscanf(fd, "%s", name);
       if (found != 1) break;
-      if (name == "id") begin
-        found = $fscanf(fd, "%f %f\n", a, b);
-        if (found != 2 || points == MAX_POINTS) $fatal(1, "bad id line in %s", path);
-        table_vg[points] = a;
-        table_id[points] = b;
-        points++;
+      if (name == "drain") begin
+        found = $fscanf(fd, "%f\n", value);
+        if (found != 1 || drains == MAX_DRAINS) $fatal(1, "bad drain line in %s", path);
+        if (drains > 0 && (points[drains-1] < 2 || value <= table_vd[drains-1]))
+          $fatal(1, "drain %g in %s: slices need two points and rising drain voltages", value, path);
+        table_vd[drains] = value;
+        points[drains] = 0;
+        drains++;
+      end else if (name == "id") begin
+        found = $fscanf(fd, "%f %f\n", value, current);
+        if (found != 2) $fatal(1, "bad id line in %s", path);
+
+        // a table without drain lines is the saturated device, flat above ve_floor
+        if (drains == 0) begin
+          table_vd[0] = -1.0;
+          points[0] = 0;
+          drains = 1;
+        end
+        if (points[drains-1] == MAX_POINTS || current <= 0.0 ||
+            (points[drains-1] > 0 && value <= table_vg[drains-1][points[drains-1]-1]))
+          $fatal(1, "id %g %g in %s: currents must be positive at rising gate voltages", value, current, path);
+        table_vg[drains-1][points[drains-1]] = value;
+        table_id[drains-1][points[drains-1]] = current;
+        points[drains-1]++;
       end else begin
-        found = $fscanf(fd, "%f\n", a);
+        found = $fscanf(fd, "%f\n", value);
         if (found != 1) $fatal(1, "bad line %s in %s", name, path);
-        case (name)
-          "r_l": r_l = a;
-          "i_ed": i_ed = a;
-          "vbed": vbed = a;
-          "n_vt": n_vt = a;
-          "gain": gain = a;
-          "tau_e": tau_e = a;
-          "tau_a": tau_a = a;
-          "tau_pre": tau_pre = a;
-          "vth": vth = a;
-          "offset": offset = a;
-          "sigma": sigma = a;
-          "ve_floor": ve_floor = a;
-          default: $fatal(1, "unknown parameter %s in %s", name, path);
-        endcase
+
+        // Icarus compares a string case item by width and never matches, so the names go through ==
+        if (name == "r_l") r_l = value;
+        else if (name == "i_ed") i_ed = value;
+        else if (name == "vbed") vbed = value;
+        else if (name == "n_vt") n_vt = value;
+        else if (name == "gain") gain = value;
+        else if (name == "tau_e") tau_e = value;
+        else if (name == "tau_a") tau_a = value;
+        else if (name == "tau_pre") tau_pre = value;
+        else if (name == "vth") vth = value;
+        else if (name == "offset") offset = value;
+        else if (name == "sigma") sigma = value;
+        else if (name == "ve_floor") ve_floor = value;
+        else $fatal(1, "unknown parameter %s in %s", name, path);
       end
     end
     $fclose(fd);
+    if (drains > 0 && points[drains-1] < 2) $fatal(1, "the last slice in %s has under two points", path);
+    if (drains > 0 && table_vd[0] < 0.0) table_vd[0] = ve_floor;
   endtask
+
+  function automatic void settle_levels();
+    cached_power = -1.0;
+    ve_silence = load_line(0.0);
+    swing = PRE_G ? 0.0 : envelope(RFIN);
+  endfunction
 
   initial begin
     string path;
     path = PARAMS;
     void'($value$plusargs("model_params=%s", path));
     if (path != "") read_params(path);
-    if (points > 0) i_ed = drain_current(vbed);
     #0;
-    ve_silence = VDDA - i_ed * r_l;
-    ve = 0.0;
-    vbase = 0.0;
+    settle_levels();
+    ve = VSS;
+    vbase = VSS;
     D = 1'b0;
   end
+
+  always @(VDDA or VSS) settle_levels();
 
   always @(RFIN or PRE_G) swing = PRE_G ? 0.0 : envelope(RFIN);
 
   // VE with tau_E (tau_pre while the averager is tied to it), VBASE with tau_A
   always #(step * 1e9) begin
     real target, tau;
-    ve_silence = VDDA - i_ed * r_l;
     target = PD ? VSS : ve_silence - swing;
     tau = PRE_A ? tau_pre : tau_e;
     ve += (target - ve) * (1.0 - $exp(-step / tau));
