@@ -264,6 +264,151 @@ logic for the first 10 ns. A second d_cosim instance in one ngspice run
 crashed the simulator, so the ``wakeup`` bench, which needs two copies of the
 logic, runs both in one Icarus module.
 
+Model
+-----
+
+``model/javrik_afe_model.sv`` is a real-number model of ``javrik_afe`` with
+the same ports, for records too long for the transistors. RFIN carries the
+available power of the 50 ohm source in watts, and VDDA and VSS are
+voltages. The gate amplitude is V_g = A sqrt(2 R_s P). VE's level under a
+carrier is where the load line of R_L meets M_ED's drain current averaged
+over one carrier cycle (64 angles) at VE, found by bisection, and the
+envelope swing is the silence level less that level. VE follows it with
+tau_E, or with tau_pre while PRE_A is high, and VBASE follows VE with tau_A.
+PD pulls VE to VSS and PRE_G removes the carrier. On each rising CLK edge D
+is set when VBASE - VE, plus a Gaussian sample of sigma from the seeded
+generator, exceeds V_TH plus the offset.
+
+The parameter file holds one ``name value`` line a parameter and the table
+of M_ED as ``drain VD`` lines, each followed by its ``id VG ID`` lines. Its
+path is the parameter PARAMS or the plusarg ``+model_params=``. ``id`` lines
+before any ``drain`` line are taken as the saturated device, with the drain
+current falling linearly to zero below ``ve_floor``. Without a file the
+model uses the exponential law at its tt defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Source in the ``model`` bench
+   * - ``drain``, ``id``
+     - I_D(V_G) of M_ED at each drain voltage, VBED plus and minus 200 mV
+       in 5 mV steps
+     - DC sweeps of the detector with the load's supply tied to the drain,
+       at 22 to 24 drain voltages from 5 mV to VDDA and at VE's silence level
+   * - ``vbed``
+     - gate bias of M_ED
+     - operating point of the front end awake, without carrier
+   * - ``r_l``
+     - load from VDDA, header included
+     - (VDDA - VE) / I_ED at that operating point, I_ED from the table
+   * - ``n_vt``
+     - weak-inversion slope, used below the table
+     - fit of ln I_D over VBED - 100 mV to VBED at the silence slice
+   * - ``gain``
+     - passive gain A from the matched source voltage to VG
+     - AC run at 915 MHz through the bench match
+   * - ``tau_e``, ``tau_pre``, ``tau_a``
+     - VE's pole, VE with the averager tied to it, and the averager
+     - 63 % of the response to a 20 nA step drawn from VE, with PRE_A low,
+       high, and low again for VBASE
+   * - ``vth``
+     - threshold of VBASE - VE
+     - clocked trip of the preamp and comparator (``benches/trip.cir``) at
+       VE's silence level
+   * - ``sigma``
+     - noise of VBASE - VE at each decision
+     - ``.noise`` of the front end at the operating point, with the preamp's
+       own noise referred to its input at its trip point
+
+The bench writes no ``offset``, which stays at zero, because the clocked
+trip of a nominal run holds the systematic offset and no mismatch. The
+``model`` bench writes ``javrik_afe_model.CORNER.params``
+into its run folder, runs the model in Icarus through a 2.5 us burst at
+-30 dBm (``benches/model_burst.sv``), and compares the fall of VE with the
+same burst through the front end in transistors (trapezoidal integration at
+trtol 7, VE as its mean over 40 carrier periods). That transient feeds no
+parameter. The table gives the runs of ``signoff sim signoff/javrik.toml
+model --corner CORNER`` (extracted detector, averager, preamp and
+comparator, schematic bias), each about 2.8 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - swing at -30 dBm, transistors
+     - 0.732 V
+     - 0.678 V
+     - 0.473 V
+   * - swing at -30 dBm, model
+     - 0.808 V
+     - 0.687 V
+     - 0.529 V
+   * - swing_error_db (row model_swing, 1.5 dB)
+     - 0.86 dB
+     - 0.12 dB
+     - 0.97 dB
+   * - VE at silence
+     - 0.908 V
+     - 0.708 V
+     - 1.107 V
+   * - VBED, I_ED, R_L
+     - 185.6 mV, 1.59 uA, 183.6 kohm
+     - 296.9 mV, 1.40 uA, 265.3 kohm
+     - 80.4 mV, 1.75 uA, 121.5 kohm
+   * - n V_T
+     - 32.1 mV
+     - 24.9 mV
+     - 38.6 mV
+   * - passive gain A
+     - 23.25 dB
+     - 23.42 dB
+     - 23.02 dB
+   * - tau_E, tau_pre, tau_A
+     - 0.135 us, 0.775 us, 118.5 us
+     - 0.196 us, 1.089 us, 186.6 us
+     - 0.087 us, 0.498 us, 71.3 us
+   * - V_TH
+     - 12.79 mV
+     - 10.10 mV
+     - 14.94 mV
+   * - sigma
+     - 0.69 mV
+     - 0.80 mV
+     - 0.55 mV
+
+Output conductance of M_ED
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At VBED and tt the drain current of M_ED is 0.90 uA at 0.2 V on the drain
+and 1.59 uA at 0.9 V (the table of the ``model`` run at tt, extracted
+detector). At -30 dBm VE falls to 0.18 V at tt and 0.03 V at slow_cold, so
+a single table at VE's silence level would overstate the current that R_L
+carries there.
+The model therefore tabulates I_D(V_G) at a set of drain voltages, closer
+together below 0.1 V, and interpolates linearly between them.
+
+Gate amplitude under a large carrier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Most of the model's error is its gate amplitude. The AC gain at the silence
+operating point gives 145 mV at -30 dBm at tt, where the burst through the
+transistors reaches 137 mV (148 mV against 124 mV at slow_cold, 142 mV
+against 135 mV at fast_hot). It falls most at slow_cold, where VE falls
+lowest, which points to M_ED's gate capacitance rising as the carrier peaks
+leave weak inversion and the drain leaves saturation, so that the match
+detunes. The cause was not simulated apart. With A set to the
+burst's own amplitude, the model's swing lies within 0.25 dB of the
+transistors' at every corner (0.24 dB at tt, 0.01 dB at slow_cold, 0.22 dB
+at fast_hot, each corner's parameter file run in Icarus, with the amplitude
+from one run of the burst deck outside the configuration that saved VG).
+The model keeps the AC gain, because the -30 dBm transient is never used
+to fit it.
+
 Benches and simulation
 ----------------------
 

@@ -72,8 +72,11 @@ part that is not built yet is marked as not yet covered.
        because the carrier peaks reach moderate inversion.
      - serious
      - The model averages a tabulated I_D(V_G) over a carrier cycle and
-       clips it on the load line.
-     - Not yet covered: the model and its bench are not built.
+       clips it on the load line. The table holds M_ED's output
+       characteristics at 22 to 24 drain voltages, because its drain current
+       at VBED falls by 43 % from 0.9 V to 0.2 V on the drain at tt.
+     - ``model`` at every corner, held by the row ``model_swing`` (0.86 dB at
+       tt, 0.12 dB at slow_cold, 0.97 dB at fast_hot against 1.5 dB).
    * - 7
      - A replica of about 1 um2 gave 3 % of parts with the preamp out of
        headroom at slow_cold.

@@ -111,6 +111,17 @@ trip). Comparator noise and offset are left out of the estimate. The
 scaling's check against transients at three powers has not been run (see
 `signoff/pending`).
 
+The model's rows were not in that run. They come from `signoff sim
+signoff/javrik.toml model --corner CORNER` on the extracted detector,
+averager, preamp and comparator with the bias block's schematic, and the
+model's parameters at each corner are given in `doc/design_notes.rst`
+(Model):
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| model envelope swing at -30 dBm against the transistors | 1.5 dB or less | 0.86 dB | 0.12 dB | 0.97 dB |
+| VE at silence, from which the model's envelope falls (own row) | 0.55 V or more | 0.908 V | 0.708 V | 1.107 V |
+
 The drawn blocks' own configurations, in the same run, each ended SIGNOFF
 PASS with zero DRC errors and an LVS match:
 
@@ -140,6 +151,7 @@ cores takes about half the total CPU time as wall time.
 | sens | 3 | 28.8 tt, 30.1 slow_cold, 29.0 fast_hot | front end and trip decks |
 | wakeup | 3 | 9.9 tt, 9.2 slow_cold, 9.2 fast_hot | two copies of the analog front end and the logic, 212 us |
 | isi | 3 | 5.5 tt, 5.5 slow_cold, 5.3 fast_hot | front end, one 5 us one |
+| model | 3 | 2.7 tt, 2.8 slow_cold, 2.6 fast_hot | front end, one 2.5 us burst, the trip deck and the model in Icarus; measured by `time` on `signoff sim`, not in the CI run |
 | offset | 30 | 0.8 to 1.0 | preamp and comparator |
 | iq, pd, gain, headroom | 1 to 30 | under 1 | |
 | detector_envelope | 3 | 2.4 to 2.6 | the detector's own configuration |
@@ -170,6 +182,7 @@ scripts and their tests.
 | `make layout` | draws the four blocks into `build/layout/` with KLayout |
 | `make reduced` | extracts each drawn block with Magic and reduces its netlist |
 | `make wake` | runs the whole circuit waking on the code at -30 dBm at the typical corner |
+| `make model` | fits the model's parameters at the three corners into `build/model/` and compares its swing with the transistors |
 | `make signoff` | runs `signoff run signoff/javrik.toml` whole |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
@@ -183,6 +196,7 @@ scripts and their tests.
 | `analog/` | one SPICE subcircuit a block, and `javrik_afe.sp`, which joins them with estimated wire loads between blocks |
 | `layout/` | the KLayout script of the drawn blocks, its picture script and the netlist reduction |
 | `rtl/` | the correlator and sequencer, `javrik_logic.sv` |
+| `model/` | the real-number model of the analog front end, `javrik_afe_model.sv` |
 | `benches/` | the ngspice decks and the measurement scripts |
 | `signoff/` | the whole receiver's configuration with the locked limits, one configuration a drawn block, and the list of open items |
 | `records/` | the configuration and scripts of the runs outside CI |
