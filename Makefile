@@ -63,6 +63,11 @@ wake: rtl
 logic:
 	sh tests/logic/run.sh
 
+# parameter files in build/model/spec/model/CORNER/, beside each corner's figures
+.PHONY: model
+model:
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/model
+
 signoff: rtl reduced
 	signoff run $(CONFIG)
 

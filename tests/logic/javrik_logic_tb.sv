@@ -13,7 +13,7 @@ module javrik_logic_tb;
   localparam real STRONG_DBM = -30.0;
 
   // about the model's BER 1e-3 sensitivity with its tt parameters
-  localparam real NEAR_DBM = -45.4;
+  localparam real NEAR_DBM = -48.9;
 
   logic clock_free = 1'b0;
   logic clock_on = 1'b1;
