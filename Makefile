@@ -103,3 +103,22 @@ $(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post
 	mkdir -p $(@D)
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) sens_scaling --corner $* -j 1 --schematic \
 		--out $(RECORD_RUNS)/sens_scaling/$* > $(RECORD_RUNS)/sens_scaling/$*.out 2>&1
+
+# datasheet plots and figure table from recorded runs (the plots need matplotlib)
+.PHONY: wake-png margins-png datasheet-table
+wake-png: $(RECORD_RUNS)/wake_waveform.csv
+	$(PYTHON) records/plots.py wake $< doc/wake_waveform.png
+
+$(RECORD_RUNS)/wake_waveform.csv: $(CIRCUITS) records/wake_waveform.sp benches/javrik_wake.inc rtl/javrik_logic.sv
+	mkdir -p $(@D)
+	signoff sim $(RECORDS) wake_waveform --corner tt -j 1 --out $(RECORD_RUNS)/wake_waveform \
+		> $(RECORD_RUNS)/wake_waveform.out 2>&1
+
+margins-png:
+	$(PYTHON) records/plots.py margins $(RECORD_RUNS)/sens_scaling doc/margins.png
+
+# RUN names the whole signoff run whose values.csv is read
+SIGNOFF_VALUES = build/signoff/javrik/spec/values.csv
+datasheet-table:
+	$(PYTHON) records/datasheet_table.py $(SIGNOFF_VALUES) "$(RUN)" doc/datasheet_figures.rst \
+		signoff/javrik.limits.toml signoff/javrik.toml
