@@ -264,6 +264,31 @@ logic for the first 10 ns. A second d_cosim instance in one ngspice run
 crashed the simulator, so the ``wakeup`` bench, which needs two copies of the
 logic, runs both in one Icarus module.
 
+Icarus 13 never matches a ``case`` item that is a string, so the model's
+parameter reader first set ``r_l`` for every name (with a VVP error on
+stderr and exit 0). The names now go through ``==`` comparisons, and the
+``model`` bench fails on any error text in vvp's output. In the reset test,
+``$isunknown`` of a concatenation of outputs read 1 with every bit known, so
+the test copies the outputs into one vector before the check.
+
+Correlator layout
+~~~~~~~~~~~~~~~~~
+
+The stock OpenROAD flow places and routes the correlator in 146 um by 146 um
+with 54 registers (``flow/``, ``make flow``). The kit has no flip-flop on the
+falling edge, so each register gets an inverter on its clock, and the tree
+builder reports each of those 56 inverters as a one-sink cluster. The
+platform's own routing tracks miss the cells' pins, and pin access took 76 s
+in global and again in detailed routing (274 s for the flow). Tracks of
+0.48 um by 0.42 um on Metal1 to Metal5 and a layer adjustment of 0.3 cut the
+flow to 155 s. With a hold margin of 0.1 ns the fast corner's hold slack
+ended at 0.097 ns after routing, and 0.2 ns gives 0.246 ns. PD and CODE made
+false paths left 15 inputs unconstrained in OpenROAD's setup check, so they
+have an input delay of zero, a maximum delay of half a period and no hold
+check. The kit's minimal DRC deck reports 13 density and coverage items on
+the bare macro, which the chip's fill resolves. The flow script prints them
+as ``drc_density_items`` apart from ``route_violations``.
+
 Model
 -----
 
