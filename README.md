@@ -215,7 +215,7 @@ Verilog 13, KLayout with Python, Magic, Netgen and the IHP SG13G2 PDK in
 `$PDK_ROOT/ihp-sg13g2`. Python 3 with numpy and pytest runs the measurement
 scripts and their tests. The logic layout needs the OpenROAD flow scripts in
 `$FLOW_HOME` with their ihp-sg13g2 platform, OpenROAD, Yosys with read_slang
-built in, GNU make and GNU time.
+built in, GNU make and GNU time. The plot targets need matplotlib.
 
 | Command | What it does |
 |---|---|
@@ -231,6 +231,9 @@ built in, GNU make and GNU time.
 | `make core-png` | draws `doc/javrik_core.png` from the layout |
 | `make flow` | places and routes the logic with the stock OpenROAD flow into `build/flow/` and prints its routing and slack figures |
 | `make flow-png` | draws `doc/javrik_logic_routed.png` from the flow's GDS |
+| `make wake-png` | runs the whole circuit waking on the code at tt with VE and VBASE kept (about an hour of CPU) and draws `doc/wake_waveform.png` |
+| `make margins-png` | draws `doc/margins.png` from the runs of `make sens-check` |
+| `make datasheet-table RUN="..."` | writes `doc/datasheet_figures.rst` from the last whole signoff run's values, with RUN naming that run |
 | `bash .ci/run` | what CI runs on a clean clone: installs what it uses, `make test`, every configuration in `signoff/`, then prints `signoff/pending` |
 
 ## Layout of the sources
