@@ -50,10 +50,12 @@ def margins(folders, powers, out):
         scaled = [sens_post.margins(samples, vth, 10 ** ((power - point["power_dbm"]) / 10)) for power in sweep]
         axis.plot(sweep, [1e3 * one for one, _ in scaled], label="one, scaled")
         axis.plot(sweep, [1e3 * zero for _, zero in scaled], label="zero, scaled")
-        for power, (run_point, run_trip, run_samples) in runs.items():
-            one, zero = sens_post.margins(run_samples, run_trip["vth_v"], 1.0)
-            axis.plot([power], [1e3 * one], "o", color="C0")
-            axis.plot([power], [1e3 * zero], "s", color="C1")
+        measured = [(power, *sens_post.margins(run_samples, run_trip["vth_v"], 1.0))
+                    for power, (_, run_trip, run_samples) in runs.items()]
+        axis.plot([power for power, _, _ in measured], [1e3 * one for _, one, _ in measured], "o",
+                  color="C0", label="one, transient")
+        axis.plot([power for power, _, _ in measured], [1e3 * zero for _, _, zero in measured], "s",
+                  color="C1", label="zero, transient")
         axis.axhline(1e3 * target, color="k", linestyle="--", linewidth=0.8, label="3.09 sigma")
         axis.set_title(corner)
         axis.set_xlabel("input power (dBm)")

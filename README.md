@@ -108,8 +108,12 @@ the deviations from a carrier-free run scaled by the square law. V_TH is the
 clocked trip of the preamp and comparator at the corner (12.8 mV at tt,
 10.1 mV at slow_cold, 14.9 mV at fast_hot, about 1.1 mV above the preamp's DC
 trip). Comparator noise and offset are left out of the estimate. The
-scaling's check against transients at three powers has not been run (see
-`signoff/pending`).
+scaling was checked once at each corner against transients at -54, -48 and
+-42 dBm (`make sens-check`, schematic, 74 CPU minutes a corner): the scaled
+figures lie within 0.22 dB (tt), 0.39 dB (slow_cold) and 0.68 dB (fast_hot)
+of the figure interpolated between the transients, the scaled one being the
+less sensitive at slow_cold and fast_hot (`doc/sens_scaling.rst`,
+`doc/margins.png`).
 
 The model's rows were not in that run. They come from `signoff sim
 signoff/javrik.toml model --corner CORNER` on the extracted detector,
