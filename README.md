@@ -111,9 +111,9 @@ trip). Comparator noise and offset are left out of the estimate. The
 scaling was checked once at each corner against transients at -54, -48 and
 -42 dBm (`make sens-check`, schematic, 74 CPU minutes a corner): the scaled
 figures lie within 0.22 dB (tt), 0.39 dB (slow_cold) and 0.68 dB (fast_hot)
-of the figure interpolated between the transients, the scaled one being the
-less sensitive at slow_cold and fast_hot (`doc/sens_scaling.rst`,
-`doc/margins.png`).
+of the figure interpolated between the transients. At tt the scaled figure
+is the optimistic one, by up to 0.22 dB, and at slow_cold and fast_hot the
+pessimistic one (`doc/sens_scaling.rst`, `doc/margins.png`).
 
 The model's rows were not in that run. They come from `signoff sim
 signoff/javrik.toml model --corner CORNER` on the extracted detector,
