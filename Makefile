@@ -65,8 +65,9 @@ logic:
 
 # parameter files in build/model/spec/model/CORNER/, beside each corner's figures
 .PHONY: model
+MODEL_JOBS ?=
 model:
-	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/model
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot $(if $(MODEL_JOBS),-j $(MODEL_JOBS)) --out build/model
 
 signoff: rtl reduced
 	signoff run $(CONFIG)
@@ -103,3 +104,18 @@ $(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post
 	mkdir -p $(@D)
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) sens_scaling --corner $* -j 1 --schematic \
 		--out $(RECORD_RUNS)/sens_scaling/$* > $(RECORD_RUNS)/sens_scaling/$*.out 2>&1
+
+RECORD_JOBS ?= 2
+MODEL_RECORDS = records/model_records.toml records/model_records.py records/model_records_tb.sv rtl/javrik_logic.sv model/javrik_afe_model.sv
+
+.PHONY: model-records ber-png
+
+# the model's BER waterfall, wake-up and sample phase records into doc/model_records.rst, with fresh parameter files
+model-records: MODEL_JOBS = $(RECORD_JOBS)
+model-records: model $(MODEL_RECORDS)
+	$(PYTHON) records/model_records.py -j $(RECORD_JOBS) records/model_records.toml $(RECORD_RUNS)/model \
+		doc/model_records.csv doc/model_records.rst
+
+# picture of the waterfall, committed as doc/ber_waterfall.png
+ber-png: doc/model_records.csv records/ber_png.py records/model_records.toml
+	$(PYTHON) records/ber_png.py records/model_records.toml doc/model_records.csv doc/ber_waterfall.png

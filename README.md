@@ -213,7 +213,7 @@ signed off, and SIGNOFF OPEN means that every failure is on the list in
 `signoff/pending`), ngspice 45 with d_cosim and Icarus's ivlng shim, Icarus
 Verilog 13, KLayout with Python, Magic, Netgen and the IHP SG13G2 PDK in
 `$PDK_ROOT/ihp-sg13g2`. Python 3 with numpy and pytest runs the measurement
-scripts and their tests. The logic layout needs the OpenROAD flow scripts in
+scripts and their tests, and matplotlib is needed only by `make ber-png`. The logic layout needs the OpenROAD flow scripts in
 `$FLOW_HOME` with their ihp-sg13g2 platform, OpenROAD, Yosys with read_slang
 built in, GNU make and GNU time.
 
@@ -228,6 +228,8 @@ built in, GNU make and GNU time.
 | `make signoff` | runs `signoff run signoff/javrik.toml` whole |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
+| `make model-records` | fits the model's parameters (`make model`), then runs the model's BER waterfall, wake-up probability and sample phase records into `doc/model_records.rst` and `doc/model_records.csv` (about 17 minutes on two cores) |
+| `make ber-png` | draws `doc/ber_waterfall.png` from `doc/model_records.csv` |
 | `make core-png` | draws `doc/javrik_core.png` from the layout |
 | `make flow` | places and routes the logic with the stock OpenROAD flow into `build/flow/` and prints its routing and slack figures |
 | `make flow-png` | draws `doc/javrik_logic_routed.png` from the flow's GDS |
@@ -244,6 +246,6 @@ built in, GNU make and GNU time.
 | `model/` | the real-number model of the analog front end, `javrik_afe_model.sv` |
 | `benches/` | the ngspice decks and the measurement scripts |
 | `signoff/` | the whole receiver's configuration with the locked limits, one configuration a drawn block, and the list of open items |
-| `records/` | the configuration and scripts of the runs outside CI |
+| `records/` | the configurations, scripts and testbenches of the runs outside CI, among them the model's records testbench `model_records_tb.sv` |
 | `tests/` | tests of the scripts, the logic's benches (`tests/logic/`), their inputs (`tests/cases/`) and the planted faults |
 | `doc/` | design notes, the design review table, the records and the layout pictures |
