@@ -12,7 +12,7 @@ module javrik_logic_tb;
   localparam real CODE_DELAY = 20000.0;
   localparam real STRONG_DBM = -30.0;
 
-  // about the model's BER 1e-3 sensitivity with its tt parameters
+  // about the BER 1e-3 point of the model's built-in tt defaults (exponential law, no table)
   localparam real NEAR_DBM = -48.9;
 
   logic clock_free = 1'b0;
