@@ -434,6 +434,19 @@ from one run of the burst deck outside the configuration that saved VG).
 The model keeps the AC gain, because the -30 dBm transient is never used
 to fit it.
 
+Model records
+~~~~~~~~~~~~~
+
+The records of ``make model-records`` run the code through the model and the
+logic many times at each power (``doc/model_records.rst``). In the first
+draft the first trial of each run started from the model's reset state, with
+VE at VSS, so its noise-free margins after the precharge differed from later
+trials by about 0.4 uV, and the check that every trial repeats them failed at
+slow_cold. Each run now starts with one trial that is not counted. A 100 us
+trial costs 29 ms of CPU in Icarus, almost all of it in the 20 ns step of VE
+and VBASE, and each run spends 0.9 s reading its parameter file and solving
+the load line.
+
 Benches and simulation
 ----------------------
 
