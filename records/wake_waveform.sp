@@ -4,14 +4,16 @@
 VENV ENV 0 pwl(0u 0 32.2u 0 32.25u 1 37.2u 1 37.25u 0 42.2u 0 42.25u 1 57.2u 1 57.25u 0 72.2u 0 72.25u 1 82.2u 1 82.25u 0 87.2u 0 87.25u 1 92.2u 1 92.25u 0 97.2u 0 97.25u 1 102.2u 1 102.25u 0)
 
 .control
-save v(xafe.xfront.ve) v(xafe.xfront.vbase)
+save v(xafe.xfront.ve) v(xafe.xfront.vbase) v(xlogic.irq_in)
 .endc
 
 .include benches/javrik_wake.inc
 
-* resampled at 10 ns, since the carrier's points would make the file 100 MB
+* IRQ is taken at its buffer's input, because the wake include's irq flag
+* replaces the node's vector. Resampled at 10 ns, since the carrier's points
+* would make the file 100 MB.
 .control
-linearize v(xafe.xfront.ve) v(xafe.xfront.vbase) v(d) v(irq) v(pre_a)
-wrdata $ROOT/build/records/wake_waveform.csv v(xafe.xfront.ve) v(xafe.xfront.vbase) v(d) v(irq) v(pre_a)
+linearize v(xafe.xfront.ve) v(xafe.xfront.vbase) v(d) v(xlogic.irq_in) v(pre_a)
+wrdata $ROOT/build/records/wake_waveform.csv v(xafe.xfront.ve) v(xafe.xfront.vbase) v(d) v(xlogic.irq_in) v(pre_a)
 .endc
 .end

@@ -1,0 +1,251 @@
+Javrik datasheet
+================
+
+Javrik is a 915 MHz OOK wake-up receiver hard macro on IHP SG13G2. It
+listens at 200 kb/s for a 14-bit code set on pins and raises IRQ when the
+code arrives, drawing about 2 uA from 1.2 V, and powers down on a pin. There
+is no LNA. An off-chip L-section match raises the voltage of a 50 ohm source
+at the gate of a subthreshold NMOS envelope detector, and the detector's
+output VE is compared with its own long-term average VBASE by a preamp with a
+designed threshold, a StrongARM comparator and a shift-register correlator in
+SystemVerilog.
+
+Block diagram
+-------------
+
+::
+
+   50 ohm    series L     RFIN      Cc        VG          VE                  VBASE
+   source ---[L, Q=17]--+---||--+---||---+---[M_ED]---+----[R_A, 4 x rhigh]---+-----+
+   (board)              |       |        |            |                       |     |
+                      C_pad   macro    150 kohm     R_L rhigh, C_E          C_A   PRE_A
+                      (board)  pin     + PRE_G      PD header               cmim  switches
+                                         |                                          |
+   IBIAS 100 nA --> blocking device --> replica --> VBED    VE, VBASE --> preamp (5T, offset V_TH)
+                                                --> VBT ------------------^      | OUTP, OUTN
+   CLK 400 kHz --> clock gate (PD) --> StrongARM + SR latch --> D --> logic --> IRQ
+                                                                     logic --> PRE_G, PRE_A
+
+A carrier raises the mean drain current of M_ED, so VE falls below VBASE.
+The preamp's input pair is unequal by design, so silence reads zero and a
+carrier reads one once VBASE - VE exceeds V_TH. The comparator evaluates on
+the rising CLK edge and holds D through the low phase. The logic samples D
+on every falling edge, two samples a bit, and sets IRQ when the last 28
+samples match CODE at either sample phase.
+
+.. image:: javrik_core.png
+   :alt: drawn detector, averager, preamp and comparator
+
+The core as drawn (detector, averager, preamp and comparator), made by
+``make core-png`` from the layout script's GDS. The bias block is not drawn.
+
+.. image:: javrik_logic_routed.png
+   :alt: routed correlator
+
+The correlator after the stock OpenROAD flow, made by ``make flow-png``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - analog in
+     - DC free, coupled on chip by Cc
+     - from the off-chip match
+   * - IBIAS
+     - analog in
+     - sinks 100 nA, rises to the reference's compliance in power-down
+     - bias reference
+   * - CLK
+     - in
+     - VDDD
+     - 400 kHz sample clock
+   * - PD
+     - in
+     - VDDD, active high, asynchronous
+     - power-down and reset of the logic
+   * - CODE[13:0]
+     - in
+     - VDDD
+     - wake-up code, CODE[13] received first
+   * - IRQ
+     - out
+     - VDDD
+     - set on the code, cleared only by PD
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.08 V to 1.32 V, common ground
+     - analog supply, logic supply, ground
+
+Timing rules
+~~~~~~~~~~~~
+
+- CLK must run after PD falls. Its rising edges are the comparator's
+  decisions and its falling edges the logic's samples.
+- After PD falls a two-flop synchroniser on falling CLK edges releases the
+  logic 2.5 us to 5 us later. PRE_G then falls on the fifth falling edge and
+  PRE_A on the sixth, and the first valid decision is the next rising edge
+  (16.15 us after PD in the worst phase, see the table).
+- CODE is loaded on every falling CLK edge while PRE_A is high, so a clock
+  stopped in power-down or a PD pulse shorter than a clock period still
+  loads it. CODE must be stable from PD rising until the seventh falling CLK
+  edge after PD falls. A change while listening has no effect.
+- A CODE of zero never wakes. A CODE of all ones wakes on any carrier held
+  for 28 samples (70 us).
+- IBIAS must be settled before PD falls.
+- Bit edges of the code may fall anywhere in the clock period: the logic
+  compares both sample phases.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - Supply VDDA, VDDD
+     - 1.08 V to 1.32 V (1.2 V typical)
+   * - Temperature
+     - -40 C to 85 C
+   * - Carrier
+     - 915 MHz OOK, 200 kb/s, code 10111000110101 by default
+   * - Clock
+     - 400 kHz
+   * - Reference
+     - 100 nA into IBIAS, compliance up to the supply
+   * - Match
+     - series inductor of 142 nH with a Q of 17 from a 50 ohm source, tuned
+       once at tt, with about 150 fF of pad and ESD at RFIN
+   * - Corners judged
+     - tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs),
+       fast_hot (ff, 1.32 V, 85 C, passives bcs), and the crossings of the
+       ranges outside CI
+
+Characteristics
+---------------
+
+Every row of the specification and every row of the project's own is listed
+below with its value at each corner it is judged at, its limit and its
+source. The values come from the whole signoff run named in the table's
+first line. "Extracted core" means the detector, averager, preamp and
+comparator simulated from Magic's extracted netlists of their layouts,
+reduced by ``layout/javrik_reduce.py``, with the bias block's schematic;
+signoff labels such rows as met on the schematic, because the bias block has
+no layout.
+
+.. include:: datasheet_figures.rst
+
+The logic's and the flow's rows name no corner, and signoff files them under
+tt. The flow's slack rows are timed at the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+
+The sensitivity is an estimate. ngspice's devices are silent in transient,
+so the noise at VBASE - VE comes from ``.noise`` at the silence operating
+point, with the preamp's own noise referred to its input. The margins to
+V_TH come from one 915 MHz transient of the code through the front end near
+each corner's crossing, with the deviations from a carrier-free run scaled by
+the detector's square law, and the smaller margin reaches 3.09 sigma (BER
+1e-3) at the figure given. V_TH is the clocked trip of the preamp and
+comparator at the corner. The comparator's noise and offset are left out of
+the estimate. The scaling is checked against transients at three powers in
+``doc/sens_scaling.rst``.
+
+.. image:: margins.png
+   :alt: one-level and zero-level margins against input power
+
+The smallest one-level and zero-level margins of the code's late samples
+against input power, scaled from the run at -48 dBm (lines) and taken from
+the transients at -54, -48 and -42 dBm (points), with the 3.09 sigma line.
+Made by ``make margins-png`` from the runs of ``make sens-check`` (schematic).
+
+.. image:: wake_waveform.png
+   :alt: VE, VBASE, D, PRE_A and IRQ during a wake-up on the code
+
+A wake-up on the code at -30 dBm at tt: VE, VBASE, D, PRE_A and IRQ from
+PD falling at 11.35 us to IRQ. Made by ``make wake-png`` from the
+``wake_waveform`` run of ``records/javrik_records.toml`` (extracted core,
+schematic bias).
+
+Model
+-----
+
+``model/javrik_afe_model.sv`` is a real-number model with the ports of the
+analog front end. RFIN carries the available source power in watts. The
+envelope is the mean drain current of M_ED over one carrier cycle from
+tabulated I_D(V_G, V_D) on R_L's load line, followed by tau_E, the averager's
+tau_A with its precharge, the threshold V_TH and a seeded Gaussian noise of
+sigma at each decision. Its parameters come from block runs at each corner in
+the ``model`` bench, and its swing at -30 dBm is compared with a transient of
+the transistors that feeds no parameter (row ``model_swing``). The model's
+offset stays at zero, because the nominal runs that fit it hold no mismatch.
+The offset sigma over mismatch is the ``offset`` row.
+
+The BER waterfall, the wake-up probability and the sample phase of the code
+run on the model with the logic in Icarus (``make model-records``, results in
+``doc/model_records.rst`` with their counts and seeds, model parameters from
+the extracted core with the schematic bias block on commit a09e53f). The
+model's BER 1e-3 point lies 0.10 dB (tt), 0.05 dB (slow_cold) and 0.03 dB
+(fast_hot) above the transistor estimate of the CI run of commit 991f616, and
+the waterfall falls from 1e-1 to 1e-4 within about 1 dB. The code woke the
+logic in every trial at 0.2 dB above the estimate and higher, silence never
+did in 1000 trials a corner, and the code with bit 3 inverted never did at
+-40 and -30 dBm. Near and below the sensitivity the noise can make that code
+match, in up to 19 of 200 trials (slow_cold, -52.1 dBm).
+
+.. image:: ber_waterfall.png
+   :alt: BER against input power on the model
+
+BER of the code's late decisions against available input power on the
+model at each corner, counted over 8400 late decisions a power, with the BER
+predicted from the noise-free margins and the transistor estimate of the
+sensitivity marked. Made by ``make ber-png`` from ``doc/model_records.csv``.
+
+Departures from the specification
+---------------------------------
+
+- The detector's gate bias is a 150 kohm rhigh resistor, not a
+  pseudo-resistor. M_ED's gate leakage (2.9 pA at tt, 84 pA at fast_hot)
+  lifts VG 28 mV (tt) to 60 mV (fast_hot) above VBED through a
+  pseudo-resistor, against the 3 mV that the bias must hold.
+- The bias mirror is not drawn. Every whole-circuit row is simulated with
+  its schematic, with estimated wire loads.
+- The detector has a PD port, and PMOS headers open R_L and the preamp's
+  mirror in power-down.
+- The whole-circuit benches simulate the extracted netlists reduced by
+  merging parallel fingers and series resistor segments and dropping
+  floating metal's attofarad coupling. Each drawn block's own configuration
+  simulates Magic's netlist as extracted.
+- The model's offset is zero, as above.
+
+Rows not met
+------------
+
+Every row of the specification and of the project's own is met in the run
+named above, which ended SIGNOFF PASS. The open items that CI prints from
+``signoff/pending`` are two budgets of the simulation cost, out of reach
+after three recorded attempts each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Target
+     - Best figure
+   * - CPU time of one whole-circuit run at tt, one thread
+     - 35 CPU minutes
+     - 65.5 CPU minutes (wake, extracted core)
+   * - CI on 8 cores with the extracted core
+     - 60 minutes (the specification aims at 30)
+     - 74 minutes (clean-clone run of commit 991f616), 79 minutes in the run
+       named above, which also runs the model, logic and flow benches
+
+The carrier's cost is set by about 36,600 carrier cycles of the code at
+31 or more time points each, through about 80 PSP devices, and is analysed
+in ``doc/design_notes.rst`` (Cost of the carrier).

@@ -68,14 +68,17 @@ Departures from the specification and the architecture, with their runs in
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` on commit
-991f616 (`bash .ci/run` with an empty HOME, CI=true, 8 cores), which ended
-SIGNOFF OPEN for the whole receiver and SIGNOFF PASS for each drawn block,
-with exit 0 after 74 minutes (4428 s), against the landing's limit of 120
-minutes. The detector, averager, preamp and comparator
-are their extracted layouts and the bias block is its schematic, so signoff
-reports each row of the whole receiver as met on the schematic. The logic
-runs as RTL in Icarus through ngspice's d_cosim in the wake and wakeup
-benches.
+6d91b78 (`bash .ci/run` with an empty HOME, CI=true, 8 cores), which ended
+SIGNOFF PASS for the whole receiver and for each drawn block, with exit 0
+after 79 minutes (4768 s), against the landing's limit of 120 minutes. The
+detector, averager, preamp and comparator are their extracted layouts and the
+bias block is its schematic, so signoff reports each transistor row of the
+whole receiver as met on the schematic. The logic runs as RTL in Icarus
+through ngspice's d_cosim in the wake and wakeup benches. The model's rows
+compare the model with the same extracted front end, the logic's rows run the
+RTL around the model, and the flow's rows time the routed correlator at the
+kit's slow and fast Liberty corners (they name no corner, and signoff files
+them under tt). Every row with its source is also in `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -98,6 +101,14 @@ benches.
 | margin of a zero after a -30 dBm one (own row) | 3 mV or more | 27.5 mV | 13.5 mV | 38.5 mV |
 | VE at silence, 30 mismatch samples (own row) | 0.55 V or more |  | 0.642 to 0.741 V |  |
 | preamp tail node, 30 mismatch samples (own row) | 150 mV or more |  | 336 to 426 mV |  |
+| model envelope swing at -30 dBm against the transistors | 1.5 dB or less | 0.86 dB | 0.12 dB | 0.97 dB |
+| VE at silence, from which the model's envelope falls (own row) | 0.55 V or more | 0.907 V | 0.708 V | 1.107 V |
+| failures of the logic's self-checking bench | 0 | 0 |  |  |
+| cases of the logic's self-checking bench | 20 or more | 85 |  |  |
+| unknown outputs after PD (reset test) | 0 | 0 |  |  |
+| routing violations of the correlator | 0 | 0 |  |  |
+| worst slack, slow corner, 5 % derate | 0 ns or more | 0.739 ns |  |  |
+| worst slack, fast corner, 5 % derate | 0 ns or more | 0.246 ns |  |  |
 
 The sensitivity is an estimate. ngspice's devices are silent in transient,
 so the noise sigma at VBASE - VE comes from `.noise` at the silence operating
@@ -114,17 +125,6 @@ figures lie within 0.22 dB (tt), 0.39 dB (slow_cold) and 0.68 dB (fast_hot)
 of the figure interpolated between the transients. At tt the scaled figure
 is the optimistic one, by up to 0.22 dB, and at slow_cold and fast_hot the
 pessimistic one (`doc/sens_scaling.rst`, `doc/margins.png`).
-
-The model's rows were not in that run. They come from `signoff sim
-signoff/javrik.toml model --corner CORNER` on the extracted detector,
-averager, preamp and comparator with the bias block's schematic, and the
-model's parameters at each corner are given in `doc/design_notes.rst`
-(Model):
-
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| model envelope swing at -30 dBm against the transistors | 1.5 dB or less | 0.86 dB | 0.12 dB | 0.97 dB |
-| VE at silence, from which the model's envelope falls (own row) | 0.55 V or more | 0.908 V | 0.708 V | 1.107 V |
 
 The drawn blocks' own configurations, in the same run, each ended SIGNOFF
 PASS with zero DRC errors and an LVS match:
@@ -167,7 +167,8 @@ The deck's global density and coverage rules are printed apart
 chip's fill and not by a macro.
 
 The figures below come from `signoff sim signoff/javrik.toml flow --corner tt`
-on commit f2c5959, on the routed layout with OpenRCX parasitics.
+on commit f2c5959, on the routed layout with OpenRCX parasitics, and the CI
+run of commit 6d91b78 above printed the same three.
 
 | Row | Limit | Figure | Setup | Hold |
 |---|---|---|---|---|
@@ -182,32 +183,37 @@ took 172 s of wall time and 206 s of CPU time on two cores.
 
 ## Simulation cost
 
-CPU minutes of one ngspice run on one thread, read from the process table
-during the clean-clone run above (extracted core). A machine with only 2
-cores takes about half the total CPU time as wall time.
+CPU minutes of one run on one thread, read every 15 s from the process table
+during the clean-clone run of commit 6d91b78 above (extracted core). A
+machine with only 2 cores takes about half the total CPU time as wall time.
 
 | Bench | Runs | CPU minutes a run | Note |
 |---|---|---|---|
-| wake | 3 | 65.5 tt, 70.3 slow_cold, 61.3 fast_hot | whole circuit, 105 us, the code at -30 dBm |
-| wake_flipped | 3 | 57.4 tt, 61.1 slow_cold, 53.4 fast_hot | as wake, seven ones |
-| wake_silent | 3 | 0.7 to 0.8 | as wake, no carrier |
-| sens | 3 | 28.8 tt, 30.1 slow_cold, 29.0 fast_hot | front end and trip decks |
-| wakeup | 3 | 9.9 tt, 9.2 slow_cold, 9.2 fast_hot | two copies of the analog front end and the logic, 212 us |
-| isi | 3 | 5.5 tt, 5.5 slow_cold, 5.3 fast_hot | front end, one 5 us one |
-| model | 3 | 2.7 tt, 2.8 slow_cold, 2.6 fast_hot | front end, one 2.5 us burst, the trip deck and the model in Icarus; measured by `time` on `signoff sim`, not in the CI run |
-| offset | 30 | 0.8 to 1.0 | preamp and comparator |
+| wake | 3 | 65.6 tt, 70.2 slow_cold, 61.4 fast_hot | whole circuit, 105 us, the code at -30 dBm |
+| wake_flipped | 3 | 53.9 tt, 58.1 slow_cold, 61.1 fast_hot | as wake, seven ones |
+| wake_silent | 3 | 0.8 to 0.9 | as wake, no carrier |
+| sens | 3 | 28.5 tt, 29.5 slow_cold, 28.9 fast_hot | front end and trip decks |
+| wakeup | 3 | 8.9 tt, 8.7 slow_cold, 8.2 fast_hot | two copies of the analog front end and the logic, 212 us |
+| isi | 3 | 4.9 tt, 5.2 slow_cold, 4.8 fast_hot | front end, one 5 us one |
+| model | 3 | about 2.5 | front end burst, trip deck, DC and step runs, the model in Icarus |
+| offset | 30 | 0.6 to 1.1 | preamp and comparator |
 | iq, pd, gain, headroom | 1 to 30 | under 1 | |
-| detector_envelope | 3 | 2.4 to 2.6 | the detector's own configuration |
+| logic | 1 | under 0.1 | Icarus |
+| flow | 1 | 3.4 on two cores (206 s in the run of commit f2c5959) | OpenROAD flow and timing, not caught by the 15 s sampling |
+| faults | 3 | 0.2 (pd), about 2.5 a corner (model) | the bias block's two planted faults, beside the logic's |
+| detector_envelope | 3 | 2.5 to 3.0 | the detector's own configuration |
 | averager_tau, comparator_decide, preamp_trip | 3 each | under 0.5 | the blocks' own configurations |
 
-The run's simulations took about 540 CPU minutes in all, 430 of them in the
-six wake runs.
+The run's simulations took about 555 CPU minutes in all, 370 of them in the
+six wake runs. A wake_waveform run of the records at the lowest priority
+shared the machine with it and took 8 CPU minutes in that time.
 
 The six wake runs set the wall time: signoff starts runs in the order of the
 locked rows, so they start together and the shorter runs fill the cores that
 are left. The cost of the carrier is measured in `doc/design_notes.rst`
-(Cost of the carrier). The targets of 35 CPU minutes for a wake run and 60
-minutes for CI are not met and are listed in `signoff/pending`.
+(Cost of the carrier). The budgets of 35 CPU minutes for a wake run and 60
+minutes for CI are not met, out of reach after three recorded attempts each,
+and are listed in `signoff/pending` with their best figures.
 
 ## Set-up and commands
 
