@@ -90,8 +90,10 @@ Timing rules
   decisions and its falling edges the logic's samples.
 - After PD falls a two-flop synchroniser on falling CLK edges releases the
   logic 2.5 us to 5 us later. PRE_G then falls on the fifth falling edge and
-  PRE_A on the sixth, and the first valid decision is the next rising edge
-  (16.15 us after PD in the worst phase, see the table).
+  PRE_A on the sixth (one edge later when PD falls within the synchroniser's
+  recovery time before an edge), and the first valid decision is the next
+  rising edge (16.15 us after PD in the worse of the two phases of the
+  ``wakeup`` bench, see the table).
 - CODE is loaded on every falling CLK edge while PRE_A is high, so a clock
   stopped in power-down or a PD pulse shorter than a clock period still
   loads it. CODE must be stable from PD rising until the seventh falling CLK
