@@ -170,10 +170,11 @@ Made by ``make margins-png`` from the runs of ``make sens-check`` (schematic).
 .. image:: wake_waveform.png
    :alt: VE, VBASE, D, PRE_A and IRQ during a wake-up on the code
 
-A wake-up on the code at -30 dBm at tt: VE, VBASE, D, PRE_A and IRQ from
-PD falling at 11.35 us to IRQ. Made by ``make wake-png`` from the
-``wake_waveform`` run of ``records/javrik_records.toml`` (extracted core,
-schematic bias).
+A wake-up on the code at -30 dBm at tt: VE, VBASE, D, PRE_A and IRQ (at its
+buffer's input) from the start of the run, with PD falling at 11.35 us, to
+IRQ at 103.76 us. Made by ``make wake-png`` from the ``wake_waveform`` run
+of ``records/javrik_records.toml`` on commit c576b83 (extracted core,
+schematic bias, 0 late decision errors).
 
 Model
 -----
