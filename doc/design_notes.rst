@@ -447,6 +447,18 @@ trial costs 29 ms of CPU in Icarus, almost all of it in the 20 ns step of VE
 and VBASE, and each run spends 0.9 s reading its parameter file and solving
 the load line.
 
+Wake-up picture
+~~~~~~~~~~~~~~~
+
+The first ``wake_waveform`` run (records, tt, 70 CPU minutes) wrote no file:
+the wake include's ``let irq`` replaces the IRQ node's vector with the
+scalar flag after the measure, so ``linearize v(irq)`` failed. The records
+deck now saves the IRQ buffer's input (``xlogic.irq_in``) and plots that. The
+logic bench's power near the sensitivity had been set for the first model's
+defaults (gain 10, sigma 0.4 mV) and read 31 sigma once the defaults became
+the fitted tt figures. It was moved to -48.9 dBm, where the code's smallest
+late margin is 3.17 sigma, as the case states.
+
 Benches and simulation
 ----------------------
 
