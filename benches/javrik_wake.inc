@@ -30,7 +30,7 @@ XAFE RFIN IBIAS CLK PD PRE_G PRE_A D VDDA 0 javrik_afe
 XLOGIC CLK PD D PRE_G PRE_A IRQ VDDD 0 javrik_logic_cosim code={code}
 
 .control
-save v(irq) v(pre_a) v(d)
+save v(irq) v(pre_a) v(d) v(clk) v(env)
 * The bridges make ngspice cut trtol to 1, which halves the time step on the
 * carrier. The default of 7 gave late-sample envelopes within 0.2 mV of fixed
 * 50 ps steps.
@@ -47,36 +47,10 @@ let irq = irq_peak gt vdd_level/2
 echo "pre_a_fall_us = $&pre_a_fall_us"
 echo "irq = $&irq"
 
-* decisions, read as the logic reads them, just before each falling edge
-if sent_code ge 0
-  * late samples, 2.8 us into each bit, against the bits sent
-  let errors = 0
-  let weight = 8192
-  let bit = 0
-  while bit < 14
-    let at = 36.2u + 5u*bit
-    meas tran decision find v(d) at=$&at
-    let read_bit = decision gt vdd_level/2
-    let sent_bit = floor(sent_code/weight) - 2*floor(sent_code/(2*weight))
-    let errors = errors + abs(read_bit - sent_bit)
-    let weight = weight/2
-    let bit = bit + 1
-  end
-  echo "decision_errors = $&errors"
-else
-  * every decision after PRE_A falls
-  let ones = 0
-  let count = 0
-  let at = 1.2u
-  while at < 104u
-    if at gt pre_a_fall + 1.25u
-      meas tran decision find v(d) at=$&at
-      let ones = ones + (decision gt vdd_level/2)
-      let count = count + 1
-    end
-    let at = at + 2.5u
-  end
-  echo "decisions_read = $&count"
-  echo "decisions_one = $&ones"
-end
+* decisions for the post script, resampled at 10 ns because the carrier's
+* points would make the file hundreds of megabytes
+linearize v(d) v(clk) v(pre_a) v(env)
+let sent = sent_code + 0*v(d)
+let level = vdd_level + 0*v(d)
+wrdata wake.txt v(d) v(clk) v(pre_a) v(env) sent level
 .endc

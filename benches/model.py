@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 import model_fit
+import trip_post
 from sens_post import InputError, read
 
 POWER_DBM = -30
@@ -91,6 +92,8 @@ def main():
         steps = read(os.path.join(folder, "model_steps.txt"), model_fit.parse_steps)
 
         simulate(folder, paths, "model_trip", "trip.cir", f"level={silence:.9g}")
+        if trip_post.main(folder) != 0:
+            raise RuntimeError("model_trip: no trip point")
         trip = read(os.path.join(folder, "trip.txt"), model_fit.parse_trip)
 
         parameters, i_ed, slices = model_fit.fit(point, table, steps, trip, vdd)

@@ -17,6 +17,7 @@ import subprocess
 import sys
 
 import sens_post
+import trip_post
 
 # run power near each corner's crossing, so that the square law is scaled
 # over a few dB only
@@ -62,6 +63,8 @@ def run(folder, paths, power):
     with open(os.path.join(folder, "sens_op.txt")) as lines:
         point = sens_post.parse_operating_point(lines, where="sens_op.txt")
     simulate(folder, "sens_trip", TRIP.format(level=point["ve_silence_v"], **paths))
+    if trip_post.main(folder) != 0:
+        raise RuntimeError("sens_trip: no trip point")
 
 
 def compare(folder, powers):

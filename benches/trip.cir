@@ -48,11 +48,9 @@ CWCLK CLK 0 5f
 .ic v(d)=0
 
 .control
-save v(d) v(ve) v(vbase) v(vdda)
+save v(d) v(ve) v(vbase) v(vdda) v(clk)
 tran 100n $&duration
-let half = v(vdda)/2
-let difference = (v(vbase)-v(ve))*1000
-meas tran trip_mv find difference when v(d)=half rise=1 td=2u
-let trip_v = trip_mv/1000
-echo "vth_v $&trip_v" > trip.txt
+let difference = v(vbase)-v(ve)
+let level = v(vdda)
+wrdata trip_wave.txt difference v(d) v(clk) level
 .endc
