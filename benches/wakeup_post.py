@@ -1,4 +1,4 @@
-"""t_valid from the wakeup deck's waveforms, at both phases of PD against CLK."""
+"""t_valid from the wakeup decks' waveforms, at both phases of PD against CLK."""
 
 import os
 import sys
@@ -10,6 +10,8 @@ WINDOW_MV = (-2.0, 2.0)
 PHASES = ("before", "after")
 TRACES = ("dv_before", "dv_after", "dv_op", "d_before", "d_after", "clk",
           "pd_before", "pd_after", "pre_a_before", "pre_a_after", "level")
+ONE_TRACES = ("d_before", "d_after", "clk", "pd_before", "pd_after", "pre_a_before", "pre_a_after",
+              "envelope_before", "envelope_after", "level")
 
 
 def crossings(time, value, level, falling):
@@ -45,15 +47,9 @@ def valid_time(time, dv_mv, dv_op_mv, decision, clock, pd, pre_a, vdd):
     if time[-1] < end:
         raise ValueError("run ends before 200 us of silence")
 
-    rising = crossings(time, clock, half, falling=False)
-    falling = crossings(time, clock, half, falling=True)
-    rising = rising[(rising > pre_a_fall) & (rising < end)]
-    read_at = np.searchsorted(falling, rising, side="right")
-    observed = read_at < falling.size
-    rising, read_at = rising[observed], read_at[observed]
+    rising, ones = decisions(time, clock, decision, pre_a_fall, end, half)
     if rising.size == 0:
         raise ValueError("no decision after PRE_A falls")
-    ones = np.interp(falling[read_at], time, decision) > half
 
     # first edge after the last fault of either kind
     inside = (time >= pre_a_fall) & (time <= end)
@@ -70,38 +66,84 @@ def valid_time(time, dv_mv, dv_op_mv, decision, clock, pd, pre_a, vdd):
     return (first - pd_fall) * 1e6, residual
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "wakeup.txt")
+def decisions(time, clock, decision, after, until, half):
+    """(rising edges after `after`, whether each read one), read at the next falling edge."""
+    rising = crossings(time, clock, half, falling=False)
+    falling = crossings(time, clock, half, falling=True)
+    rising = rising[(rising > after) & (rising < until)]
+    read_at = np.searchsorted(falling, rising, side="right")
+    observed = read_at < falling.size
+    rising, read_at = rising[observed], read_at[observed]
+    return rising, np.interp(falling[read_at], time, decision) > half
+
+
+def one_time(time, decision, clock, pd, pre_a, envelope, vdd):
+    """Time in us from PD falling to the first decision after PRE_A falls, which must read the one.
+
+    The first decision after the one ends must read zero.
+    """
+    half = vdd / 2
+    pd_fall = first_crossing(time, pd, half, falling=True)
+    pre_a_fall = first_crossing(time, pre_a, half, falling=True)
+    one_end = first_crossing(time, envelope, 0.5, falling=True)
+    if pd_fall is None or pre_a_fall is None:
+        raise ValueError("PD or PRE_A never falls")
+    if one_end is None:
+        raise ValueError("the one never ends")
+
+    rising, ones = decisions(time, clock, decision, pre_a_fall, time[-1], half)
+    if rising.size == 0:
+        raise ValueError("no decision after PRE_A falls")
+    if np.interp(rising[0], time, envelope) < 0.5:
+        raise ValueError("the one is off at the first decision after PRE_A falls")
+    if not ones[0]:
+        raise ValueError("the first decision after PRE_A falls reads zero during the one")
+    after = np.nonzero(rising > one_end)[0]
+    if after.size == 0:
+        raise ValueError("the run ends before the zero after the one is read")
+    if ones[after[0]]:
+        raise ValueError("the first decision after the one reads one")
+    return (rising[0] - pd_fall) * 1e6
+
+
+def read_traces(path, names):
+    """Columns of a wrdata file by name, with its time column."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 100 or not np.isfinite(data).all():
+        raise ValueError(f"{path} has {data.shape} values, not {len(names)} traces")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def main(folder):
     try:
-        data = np.loadtxt(path, ndmin=2)
+        time, trace = read_traces(os.path.join(folder, "wakeup.txt"), TRACES)
+        one_clock, one = read_traces(os.path.join(folder, "wakeup_one.txt"), ONE_TRACES)
     except (OSError, ValueError) as error:
-        print(f"wakeup_post: cannot read {path}: {error}", file=sys.stderr)
+        print(f"wakeup_post: {error}", file=sys.stderr)
         return 1
-    if data.shape[1] != 2 * len(TRACES) or data.shape[0] < 100 or not np.isfinite(data).all():
-        print(f"wakeup_post: {path} has {data.shape} values, not {len(TRACES)} traces", file=sys.stderr)
-        return 1
-    time = data[:, 0]
-    trace = {name: data[:, 2 * k + 1] for k, name in enumerate(TRACES)}
     dv_op_mv = trace["dv_op"][0] * 1e3
 
-    found = {}
+    found, first_one = {}, {}
     for phase in PHASES:
         try:
             found[phase] = valid_time(time, trace[f"dv_{phase}"] * 1e3, dv_op_mv, trace[f"d_{phase}"],
                                       trace["clk"], trace[f"pd_{phase}"], trace[f"pre_a_{phase}"],
                                       trace["level"][0])
+            first_one[phase] = one_time(one_clock, one[f"d_{phase}"], one["clk"], one[f"pd_{phase}"],
+                                        one[f"pre_a_{phase}"], one[f"envelope_{phase}"], one["level"][0])
         except ValueError as error:
             print(f"wakeup_post: PD {phase} a falling CLK edge: {error}", file=sys.stderr)
             return 1
 
     for phase in PHASES:
-        print(f"t_valid_{phase}_us = {found[phase][0]:.4f}")
+        print(f"t_valid_silence_{phase}_us = {found[phase][0]:.4f}")
+        print(f"t_valid_one_{phase}_us = {first_one[phase]:.4f}")
         print(f"residual_{phase}_mv = {found[phase][1]:.4f}")
-    print(f"t_valid_us = {max(found[phase][0] for phase in PHASES):.4f}")
+    latest = max(max(found[phase][0], first_one[phase]) for phase in PHASES)
+    print(f"t_valid_us = {latest:.4f}")
     print(f"dv_op_mv = {dv_op_mv:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")))

@@ -1,14 +1,10 @@
 * wake-up time, 200 us of silence after PD falls just before and just after a falling CLK edge
 .param code=11829
 .csparam vdd_level={vdd}
-.model javrik_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/javrik_logic_pair.vvp"]
 
 * The SR latch nodes hold a few fC, below the default chgtol, and the step
 * collapsed at a clock edge without truncation control on them.
 .option chgtol=1e-15
-.include benches/javrik_bench.inc
-.include benches/javrik_logic_cosim.inc
-.include analog/javrik_afe.sp
 
 * supplies and clock
 VDDA VDDA 0 {vdd}
@@ -49,4 +45,3 @@ let dv_op = v(xop.vbase) - v(xop.ve)
 let level = vdd_level + 0*dv_op
 wrdata wakeup.txt dv_before dv_after dv_op v(db) v(da) v(clk) v(pdb) v(pda) v(pre_ab) v(pre_aa) level
 .endc
-.end
