@@ -20,8 +20,8 @@ XAVG VE PRE_A VBASE VDDA 0 javrik_averager
 
 * preamp input pair as the load, at its own tail current and near its drain levels
 * The pair alone stands in for the preamp, so that this row needs no other drawn block.
-XLOADP OUTP VE TAIL 0 sg13_lv_nmos w=11u l=2u
-XLOADN OUTN VBASE TAIL 0 sg13_lv_nmos w=9u l=2u
+XLOADP OUTP VE TAIL 0 sg13_lv_nmos w=13u l=2u ng=13
+XLOADN OUTN VBASE TAIL 0 sg13_lv_nmos w=9u l=2u ng=9
 ITAIL TAIL 0 0.3u
 VOUTP OUTP 0 {vdd-0.35}
 VOUTN OUTN 0 {vdd-0.35}

@@ -43,8 +43,8 @@ XMP4 VE VDDA VBASE VDDA sg13_lv_pmos w=0.15u l=0.13u
 CWVBASE VBASE 0 10f
 
 * preamp input pair at its tail current, drains near their operating level
-XLOADP OUTP VE TAIL 0 sg13_lv_nmos w=11u l=2u
-XLOADN OUTN VBASE TAIL 0 sg13_lv_nmos w=9u l=2u
+XLOADP OUTP VE TAIL 0 sg13_lv_nmos w=13u l=2u ng=13
+XLOADN OUTN VBASE TAIL 0 sg13_lv_nmos w=9u l=2u ng=9
 ITAIL TAIL 0 0.3u
 VOUTP OUTP 0 {vdd-0.35}
 VOUTN OUTN 0 {vdd-0.35}
