@@ -45,7 +45,7 @@ def write(tmp_path, rows=ROWS, values=VALUES):
     (tmp_path / "rows.toml").write_text(rows)
     (tmp_path / "values.csv").write_text(values)
     out = tmp_path / "table.rst"
-    status = datasheet_table.main(["datasheet_table.py", str(tmp_path / "values.csv"), "run 1", str(out),
+    status = datasheet_table.main(["datasheet_table.py", "run 1", str(out), str(tmp_path / "values.csv"),
                                    str(tmp_path / "rows.toml")])
     return status, out
 
@@ -55,7 +55,7 @@ def test_every_corner_and_sample_is_listed(tmp_path):
     assert status == 0
     text = out.read_text()
     assert "-47.5 dBm" in text and "-51.7 dBm" in text and "-43.6 dBm" in text
-    assert "sigma 1.07 mV" in text
+    assert "sigma 1.07 mV +- 0.14 mV (30 samples)" in text
     assert "0.64 to 0.7 V (2 samples)" in text
     assert "at most -36 dBm" in text and "at least 0.55 V" in text
     assert "from run 1" in text.splitlines()[0]
@@ -82,3 +82,65 @@ def test_sample_range_in_both_orders(tmp_path, order):
     status, out = write(tmp_path, values=values)
     assert status == 0
     assert "0.64 to 0.7 V" in out.read_text()
+
+
+def test_view_is_read_from_the_run(tmp_path):
+    status, out = write(tmp_path)
+    assert status == 0
+    assert "schematic front end, preamp and comparator" in out.read_text()
+    status, out = write(tmp_path, values=VALUES.replace("schematic", "layout"))
+    assert status == 0
+    text = out.read_text()
+    assert "extracted front end, preamp and comparator" in text
+    assert "schematic" not in text
+
+
+def test_mixed_views_are_both_named(tmp_path):
+    values = VALUES.replace("sample 2,0.64,V,schematic", "sample 2,0.64,V,layout")
+    status, out = write(tmp_path, values=values)
+    assert status == 0
+    assert "extracted and schematic bias, detector and preamp" in out.read_text()
+
+
+def test_an_unknown_netlist_fails(tmp_path):
+    status, _ = write(tmp_path, values=VALUES.replace("-51.7,dBm,schematic", "-51.7,dBm,nokit"))
+    assert status == 1
+
+
+BLOCK_ROWS = """
+[[spec]]
+name = "trip_point"
+figure = "preamp_trip.trip_mv"
+min = 8
+max = 16
+unit = "mV"
+cell = "javrik_preamp"
+about = "trip point"
+"""
+
+BLOCK_VALUES = """row,where,value,unit,netlist
+trip_point,tt,11.7,mV,layout
+trip_point,slow_cold,9.2,mV,layout
+trip_point,fast_hot,13.9,mV,layout
+"""
+
+
+def test_block_configurations_follow_the_receiver(tmp_path):
+    status, out = write(tmp_path)
+    (tmp_path / "block.toml").write_text(BLOCK_ROWS)
+    (tmp_path / "block.csv").write_text(BLOCK_VALUES)
+    status = datasheet_table.main(["datasheet_table.py", "run 1", str(out), str(tmp_path / "values.csv"),
+                                   str(tmp_path / "rows.toml"), str(tmp_path / "block.csv"),
+                                   str(tmp_path / "block.toml")])
+    assert status == 0
+    text = out.read_text()
+    assert text.index("``sensitivity``") < text.index("``trip_point``")
+    assert "9.2 mV" in text and "extracted preamp alone" in text
+
+
+def test_a_values_file_without_configuration_fails(tmp_path):
+    status, out = write(tmp_path)
+    (tmp_path / "block.csv").write_text(BLOCK_VALUES)
+    status = datasheet_table.main(["datasheet_table.py", "run 1", str(out), str(tmp_path / "values.csv"),
+                                   str(tmp_path / "rows.toml"), str(tmp_path / "block.csv")])
+    assert status == 1
