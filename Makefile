@@ -3,12 +3,14 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIG = signoff/javrik.toml
 BLOCKS = javrik_detector javrik_averager javrik_preamp javrik_comparator
+RTL = build/rtl/javrik_logic.vvp build/rtl/javrik_logic_pair.vvp
+REDUCED = $(BLOCKS:%=build/reduced/%.spice)
 
 .PHONY: all rtl layout reduced core-png test wake logic signoff clean flow flow-png
 
 all: rtl layout
 
-rtl: build/rtl/javrik_logic.vvp build/rtl/javrik_logic_pair.vvp
+rtl: $(RTL)
 
 # plain vvp image, ngspice's ivlng shim loads its own ivlng.vpi at run time
 build/rtl/javrik_logic.vvp: rtl/javrik_logic.sv
@@ -28,7 +30,7 @@ build/layout/%.gds: layout/%_layout.py layout/javrik_core.py layout/javrik_kit.p
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -rd out=$(@D) -r layout/javrik_core.py
 
 # Magic's netlist of each drawn block, reduced for the whole-circuit benches
-reduced: $(BLOCKS:%=build/reduced/%.spice)
+reduced: $(REDUCED)
 
 build/reduced/%.spice: build/layout/%.gds analog/%.sp layout/javrik_reduce.py
 	mkdir -p $(@D)
@@ -56,7 +58,7 @@ flow-png: $(FLOW_GDS) flow/routed_png.py
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-wake: rtl
+wake: $(RTL) $(REDUCED)
 	signoff sim $(CONFIG) wake --corner tt
 
 # self-checking bench and reset test of the logic around the model, in Icarus
@@ -66,7 +68,7 @@ logic:
 # parameter files in build/model/spec/model/CORNER/, beside each corner's figures
 .PHONY: model
 MODEL_JOBS ?=
-model:
+model: $(REDUCED)
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot $(if $(MODEL_JOBS),-j $(MODEL_JOBS)) --out build/model
 
 signoff: rtl reduced
@@ -82,7 +84,11 @@ CROSSING_BENCHES = averager_tau preamp_trip comparator_decide detector_envelope 
 SENS_CORNERS = tt slow_cold fast_hot
 CIRCUITS = $(RECORDS) $(wildcard analog/*.sp) benches/javrik_bench.inc
 
-.PHONY: crossings sens-check
+.PHONY: crossings sens-check pseudo-resistor
+
+# VG against M_ED's gate leakage through a pseudo-resistor at tt and fast_hot, the run behind the rhigh gate bias
+pseudo-resistor:
+	signoff sim $(RECORDS) pseudo_resistor --corner tt,fast_hot --schematic --out $(RECORD_RUNS)/pseudo_resistor
 
 # each block's shortest bench at the four crossings of the ranges, into doc/crossings.rst (make -j3)
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(RECORD_RUNS)/crossings/$(bench).%.cpu))
@@ -90,7 +96,7 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(RECORD_RUNS)/cros
 
 # headroom judges the bias block, which is not drawn, so it runs on the schematics as in CI
 .SECONDEXPANSION:
-$(RECORD_RUNS)/crossings/%.cpu: $(CIRCUITS) benches/$$(firstword $$(subst ., ,$$*)).sp $(BLOCKS:%=build/layout/%.gds)
+$(RECORD_RUNS)/crossings/%.cpu: $(CIRCUITS) benches/$$(firstword $$(subst ., ,$$*)).sp $(REDUCED)
 	mkdir -p $(@D)
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) $(word 1,$(subst ., ,$*)) \
 		--corner $(word 2,$(subst ., ,$*)) -j 1 $(if $(filter headroom.%,$*),--schematic) \
@@ -100,7 +106,7 @@ $(RECORD_RUNS)/crossings/%.cpu: $(CIRCUITS) benches/$$(firstword $$(subst ., ,$$
 sens-check: $(SENS_CORNERS:%=$(RECORD_RUNS)/sens_scaling/%.cpu)
 	$(PYTHON) records/sens_scaling.py $(RECORDS) $(RECORD_RUNS)/sens_scaling doc/sens_scaling.rst
 
-$(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post.py benches/sens_front.cir benches/trip.cir
+$(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post.py benches/sens_front.cir benches/trip.cir benches/trip_post.py
 	mkdir -p $(@D)
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) sens_scaling --corner $* -j 1 --schematic \
 		--out $(RECORD_RUNS)/sens_scaling/$* > $(RECORD_RUNS)/sens_scaling/$*.out 2>&1
@@ -110,7 +116,7 @@ $(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post
 wake-png: $(RECORD_RUNS)/wake_waveform.csv
 	$(PYTHON) records/plots.py wake $< doc/wake_waveform.png
 
-$(RECORD_RUNS)/wake_waveform.csv: $(CIRCUITS) records/wake_waveform.sp benches/javrik_wake.inc rtl/javrik_logic.sv
+$(RECORD_RUNS)/wake_waveform.csv: $(CIRCUITS) records/wake_waveform.sp benches/javrik_wake.inc $(RTL) $(REDUCED)
 	mkdir -p $(@D)
 	signoff sim $(RECORDS) wake_waveform --corner tt -j 1 --out $(RECORD_RUNS)/wake_waveform \
 		> $(RECORD_RUNS)/wake_waveform.out 2>&1
@@ -118,11 +124,11 @@ $(RECORD_RUNS)/wake_waveform.csv: $(CIRCUITS) records/wake_waveform.sp benches/j
 margins-png:
 	$(PYTHON) records/plots.py margins $(RECORD_RUNS)/sens_scaling doc/margins.png
 
-# RUN names the whole signoff run whose values.csv is read
-SIGNOFF_VALUES = build/signoff/javrik/spec/values.csv
+# RUN names the signoff runs whose values.csv files are read, the whole receiver's and each drawn block's
 datasheet-table:
-	$(PYTHON) records/datasheet_table.py $(SIGNOFF_VALUES) "$(RUN)" doc/datasheet_figures.rst \
-		signoff/javrik.limits.toml signoff/javrik.toml
+	$(PYTHON) records/datasheet_table.py "$(RUN)" doc/datasheet_figures.rst \
+		build/signoff/javrik/spec/values.csv signoff/javrik.limits.toml signoff/javrik.toml \
+		$(foreach block,$(BLOCKS),build/signoff/$(block)/spec/values.csv signoff/$(block).toml)
 
 RECORD_JOBS ?= 2
 MODEL_RECORDS = records/model_records.toml records/model_records.py records/model_records_tb.sv rtl/javrik_logic.sv model/javrik_afe_model.sv

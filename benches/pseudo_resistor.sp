@@ -16,8 +16,17 @@ XRL VDDA VE 0 rhigh w=0.5u l=55.5u
 CPAD RFIN 0 144f
 RIN RFIN 0 50
 
+* M_ED at its own operating point, VG at VBED and the drain behind R_L, for the current out of its gate
+VIGATE VBED VGATE 0
+XMEDREF VEREF VGATE 0 0 sg13_lv_nmos w=20u l=1u ng=20
+XRLREF VDDA VEREF 0 rhigh w=0.5u l=55.5u
+
 .control
 op
+let gate_pa = -i(vigate)*1e12
+let drain_v = v(veref)
+echo "gate_current_pa = $&gate_pa"
+echo "gate_drain_v = $&drain_v"
 let offset_mv = (v(vg) - v(vbed))*1000
 let ve = v(ve)
 echo "vg_offset_mv = $&offset_mv"
