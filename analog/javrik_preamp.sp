@@ -2,9 +2,8 @@
 .subckt javrik_preamp VE VBASE VBT PD OUTP OUTN VDDA VSS
 
 * unequal pair, trip point at VBASE - VE = V_TH
-* Drawn as 1 um unit fingers, common-centroid. Single wide fingers of 11 and
-* 9 um tripped at 12.3 mV only through the narrow-width effect, and the same
-* 11:9 in unit fingers tripped at 6.4 mV.
+* Drawn as 1 um unit fingers, common-centroid, so that both sides see the
+* same narrow-width effect and the ratio alone sets V_TH.
 XM1 OUTP VE TAIL VSS sg13_lv_nmos w=13u l=2u ng=13  ; 26 um2, the wider side, 13:9 gives V_TH 11.7 mV at tt
 XM2 OUTN VBASE TAIL VSS sg13_lv_nmos w=9u l=2u ng=9 ; 18 um2
 

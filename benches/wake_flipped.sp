@@ -1,4 +1,4 @@
-* no wake-up on the code with its fourth bit (bit 3, an isolated zero) inverted, -30 dBm
+* no wake-up on the code with CODE[10] inverted (the fourth bit sent, a one inside the 111 run), -30 dBm
 .param pdbm=-30 code=11829 sent=10805
 .model javrik_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/javrik_logic.vvp"]
 VENV ENV 0 pwl(0u 0 32.2u 0 32.25u 1 37.2u 1 37.25u 0 42.2u 0 42.25u 1 47.2u 1 47.25u 0 52.2u 0 52.25u 1 57.2u 1 57.25u 0 72.2u 0 72.25u 1 82.2u 1 82.25u 0 87.2u 0 87.25u 1 92.2u 1 92.25u 0 97.2u 0 97.25u 1 102.2u 1 102.25u 0)

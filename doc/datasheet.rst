@@ -214,8 +214,9 @@ Departures from the specification
 ---------------------------------
 
 - The detector's gate bias is a 150 kohm rhigh resistor, not a
-  pseudo-resistor. M_ED's gate leakage (2.9 pA at tt, 84 pA at fast_hot)
-  lifts VG 28 mV (tt) to 60 mV (fast_hot) above VBED through a
+  pseudo-resistor. M_ED's gate leakage at its operating point (3.0 pA at tt
+  with the drain at 0.91 V, 75 pA at fast_hot with the drain at 1.11 V,
+  ``make pseudo-resistor``, schematic) lifts VG 28 mV (tt) to 60 mV (fast_hot) above VBED through a
   pseudo-resistor, against the 3 mV that the bias must hold.
 - The bias mirror is not drawn. Every whole-circuit row is simulated with
   its schematic, with estimated wire loads.

@@ -70,14 +70,14 @@ match peaks at 911 MHz on the extracted core and at 940 MHz on the schematic.
 Gate bias element
 ~~~~~~~~~~~~~~~~~
 
-The gate current of M_ED (20 fingers of 1 um by 1 um, drain at 0.93 V) was
-3.3 pA at tt and 38 pA at fast_hot in a DC run of the device alone, mostly
-through the gate-drain overlap, about ten times the figure the architecture
-was reviewed with. A pseudo-resistor, as the specification names, cannot hold
+The gate current of M_ED (20 fingers of 1 um by 1 um, VG at VBED, drain
+behind R_L) is 3.0 pA at tt with the drain at 0.91 V and 75 pA at fast_hot
+with the drain at 1.11 V (``make pseudo-resistor``, an operating point of the
+schematic), mostly through the gate-drain overlap, about ten times the figure
+the architecture was reviewed with. A pseudo-resistor, as the specification names, cannot hold
 VG against it. With two diode-connected 0.15 um by 10 um PMOS back to back in
 place of the rhigh, VG sits 60 mV above VBED at fast_hot and 28 mV at tt, and
-VE falls from 1.107 V to 0.655 V at fast_hot (``benches/pseudo_resistor.sp``,
-an operating point of the schematic). The first MOS bias element, a 0.15 um
+VE falls from 1.107 V to 0.655 V at fast_hot (the same run). The first MOS bias element, a 0.15 um
 by 100 um NMOS held in strong inversion by VDDA, leaked its own gate current
 into VG and lifted it 6.3 mV at tt. A weak-inversion MOS resistor rectifies
 the carrier. The bias element is therefore an rhigh resistor, which is linear
@@ -210,7 +210,7 @@ so their time steps had no truncation control. In ``offset`` the latch then
 flipped between two time points and gave trip errors of tens of mV. In
 ``wakeup`` at slow_cold with trtol at 7 the step collapsed at a clock edge,
 and with two copies of the front end it collapsed at tt too. ``offset`` sets
-``chgtol=1e-17`` and the wake, isi and wakeup benches ``chgtol=1e-15``.
+``chgtol=1e-17`` and the wake and wakeup benches ``chgtol=1e-15``.
 
 Latch memory
 ~~~~~~~~~~~~
@@ -469,8 +469,10 @@ Gear integration damps the tuned match. On bit 0 of the code at -48 dBm (tt)
 gear with ``tran 1n`` gave a one level of 14.2 mV and a VG swing of 32.7 mV
 peak to peak, where trapezoidal integration with trtol at 1 gave 17.9 mV and
 37.3 mV, which the AC passive gain predicts. Every carrier bench therefore
-uses trapezoidal integration: the wake and isi benches at trtol 7 with
-``chgtol=1e-15``, ``sens`` at trtol 3. A front-end transient with
+uses trapezoidal integration at trtol 7: the wake and wakeup benches with
+``chgtol=1e-15``, ``isi`` and ``sens``, which have no latch, with chgtol at
+its default. At trtol 7 a 5 us one reads about 2.4 % low, the pessimistic
+side for the sensitivity. A front-end transient with
 ``reltol=1e-3`` gave envelope swings of 0.24 V where ``reltol=1e-4`` gave
 0.64 V, so every bench keeps ``reltol=1e-4``.
 
@@ -613,3 +615,36 @@ The bench reference's PMOS mirror once stopped a run with "timestep too
 small" at its diode node. A 1 pF capacitor from the diode to the bench
 reference's own supply cleared it. The reference's supply, the logic's
 output level and the code straps follow the corner's supply.
+
+Wake-up time with a one
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The silent copies of ``wakeup`` read 16.15 us for any receiver whose
+decisions stay zero, a dead one included. The bench now runs a second deck
+with two more copies of the analog front end and the logic, one at each PD
+phase, each with a -36 dBm one through the match from PRE_A's fall
+(23.75 us and 26.25 us) for 5 us. The first decision after PRE_A falls must
+read one and the first decision after the one ends must read zero. The
+carrier needs trapezoidal integration, as in the wake decks, and four copies
+through 212 us would have doubled the silent deck's cost, so the one runs in
+its own deck that ends at 34.5 us, once the later copy's zero has been read.
+At tt the two decks took 9 and 12.5 CPU minutes and gave t_valid 13.9 us and
+16.15 us at the two phases for both the silent copies and the ones
+(``signoff sim signoff/javrik.toml wakeup --corner tt`` on commit 0111da1,
+extracted core with schematic bias).
+
+Measurements in post scripts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision counts of the wake decks, the zero margin of ``isi`` and the
+trip crossing of ``offset``, ``sens`` and ``model`` are taken from the decks'
+waveforms by post scripts with tests of their own. The wake decks resample
+D, CLK, PRE_A and the code's envelope at 10 ns before writing them, because
+the carrier's points would make the file hundreds of megabytes. Each late
+sample is also checked against the envelope that was sent, so a deck whose
+carrier is not its code fails. The trip was the ramp's value at the first
+decision that read one, up to 0.5 mV high. It is now the midpoint between the
+last decision that read zero and the first that read one. ``offset`` with
+nominal devices reads 12.13 mV at tt (``signoff sim signoff/javrik.toml
+offset --corner tt --samples 0`` on the sources of commit f11e915, extracted
+preamp and comparator).

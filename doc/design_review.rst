@@ -12,7 +12,11 @@ changes of architecture that followed (22 to 26) by one reviewer who got only
 the specification and the changed plan, with the changed netlists as first
 built, and worked by hand calculation and a few single-block runs. The table keeps each fault that was found, the fix
 and what now covers it in this project. A finding whose test belongs to a
-part that is not built yet is marked as not yet covered.
+part that is not built yet is marked as not yet covered. Findings 27 to 37
+and the lesser points after them (L1 to L8) come from a review of the built
+specification: netlists, benches, measurement scripts, the model, the logic,
+the flow, the layout scripts and the documents, with short single-block runs
+and one clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -90,15 +94,16 @@ part that is not built yet is marked as not yet covered.
        its current were undefined.
      - moderate
      - PD forces the latch to D = 0.
-     - ``pd`` at fast_hot. The logic's reset test is not built yet.
+     - ``pd`` at fast_hot; the logic's reset test (row ``logic_reset``, RTL in Icarus).
    * - 9
      - A zero CODE woke on silence, and a change of CODE while listening
        could pass through a matching pattern.
      - moderate
      - CODE is captured while the warm-up holds the logic (finding 17) and a
        zero code never matches.
-     - Not yet covered by a bench of the project: the logic's self-checking
-       bench is not built.
+     - The logic's self-checking bench (row ``logic_bench``): a zero code in
+       silence, on the code sent and on a 70 us carrier, and CODE changed
+       while listening, after the seventh falling edge.
    * - 10
      - CI was planned at 30 minutes but the whole-circuit runs alone are
        about 120 CPU minutes.
@@ -140,7 +145,7 @@ part that is not built yet is marked as not yet covered.
      - CODE was loaded only while PD was high, so a clock stopped in power-down or a short PD pulse left the old code.
      - moderate
      - CODE loads on every falling edge while PRE_A is high.
-     - Not yet covered: the logic's self-checking bench is not built.
+     - The logic's self-checking bench: CODE loaded with CLK stopped in power-down, and PD pulses of 10 ns to 2 us; the planted fault ``logic_capture_enable``.
    * - 18
      - ``sens`` took V_TH from the preamp's DC trip, about 0.4 dB optimistic, and the benches held the reference supply, the logic's level and the code straps at 1.2 V at every corner.
      - moderate
@@ -170,7 +175,7 @@ part that is not built yet is marked as not yet covered.
      - CODE is not captured when CLK stops in power-down or the PD pulse falls between edges.
      - moderate
      - As finding 17. The port table states the rule.
-     - Not yet covered: the logic's self-checking bench.
+     - As finding 17.
    * - 22
      - ``sens`` at one fixed power fails a corner whose crossing lies above it, although the -36 dBm row is met.
      - moderate
@@ -190,9 +195,104 @@ part that is not built yet is marked as not yet covered.
      - When PD falls inside the synchroniser's recovery window PRE_A falls on the seventh falling edge, not the sixth, and CODE is loaded on it.
      - minor
      - The port table asks CODE to stay stable until the seventh falling edge after PD falls.
-     - Not yet covered: the logic's self-checking bench.
+     - Partly: the logic's self-checking bench changes CODE just after the seventh falling edge. PD falling inside the synchroniser's recovery window is not one of its cases.
    * - 26
      - Scaled from -44 dBm to a -51 dBm crossing at slow_cold, the square law overstates the deviation by about 7 %, 0.3 dB optimistic.
      - minor
      - The run power lies near each corner's crossing (finding 22).
      - ``doc/sens_scaling.rst``.
+   * - 27
+     - The model's agreement row compares swings at -30 dBm, where VE falls almost to VSS in both views, so a model with its gain doubled still met it at slow_cold while its BER 1e-3 point moved about 6 dB.
+     - serious
+     - The specification's row stays, and a row of the project's own compares the model's swing with a burst of the extracted front end near each corner's sensitivity (the corner's estimate plus 3 dB, a constant of the bench), which feeds no parameter, within 1 dB.
+     - ``model`` at every corner, row ``model_swing_near_sensitivity``.
+   * - 28
+     - The model as delivered ran its built-in defaults without a parameter file (1.76 dB over the transistors at -30 dBm at tt), and the logic's bench ran on them.
+     - serious
+     - The three fitted parameter files are committed beside the model as generated files, the model stops without one, and the logic's bench and the records run on the fitted tt file.
+     - ``logic`` and ``make model-records`` on the committed tt file.
+   * - 29
+     - ``wakeup`` applied no input, so a comparator stuck at zero or a detector without gain still read 16.15 us.
+     - serious
+     - A -36 dBm one from PRE_A's fall, in copies of its own at both PD phases: the first decision after PRE_A falls must read it as one and the first after the one ends as zero. t_valid is the later of that decision and the silent copies' figure.
+     - ``wakeup`` at every corner; ``tests/test_wakeup_post.py`` (a decision stuck at zero or at one, a one read a cycle late, either of the two figures the later).
+   * - 30
+     - The decision counts of four rows, the zero margin of ``isi`` and the trip crossing were measured in ngspice control code with no test, and the trip read up to 0.5 mV high.
+     - moderate
+     - The counts, the zero margin and the trip are taken in post scripts. The trip is interpolated between the last zero and the first one, and every window is checked against the end of its run.
+     - ``tests/test_wake_post.py``, ``tests/test_trip_post.py`` and the ``isi`` post script's tests, each with known answers, unequal values in both orders and garbled or missing input.
+   * - 31
+     - The transistor bench named "bit 3 inverted" flips CODE[10] (a one inside the 111 run), while the model's records flip CODE[3] (an isolated zero).
+     - moderate
+     - Each flipped case is named by the CODE index it flips, and the model's records hold CODE[10] beside CODE[3].
+     - The datasheet's table and ``doc/model_records.rst``.
+   * - 32
+     - The datasheet's Source column came from a table in its script, so a schematic run would be labelled extracted, and the drawn blocks' rows were missing.
+     - moderate
+     - The view is read from the netlist column of each run's values, and the blocks' configurations follow the receiver's.
+     - ``tests/test_datasheet_table.py``.
+   * - 33
+     - Whole-circuit runs on Magic's own netlist of a joined top would time out, and listing only the top would put the benches that place a leaf on schematics.
+     - serious
+     - The top is reduced like the leaves and listed beside them.
+     - Not yet covered: the analog top is not drawn.
+   * - 34
+     - An oscillator within 0.3 uA cannot keep its comparator delay under 3 % of the half period.
+     - serious
+     - The oscillator may draw 0.45 uA, and the drift of its delay is budgeted.
+     - Not yet covered: the oscillator is not built.
+   * - 35
+     - A TRIM code found at tt runs the clock 18 % slow at slow_cold and 24 % fast at fast_hot.
+     - serious
+     - The trim is searched at each corner's process inside one command bench.
+     - Not yet covered: the oscillator is not built.
+   * - 36
+     - The kit's ESD diodes at RFIN add about 55 fF, which beside the full 144 fF pad estimate detune the match by about 7 dB.
+     - serious
+     - The bench's match carries diodevdd_2kv and diodevss_2kv at RFIN, and the pad capacitance falls to 89 fF.
+     - ``gain`` and ``sens`` at every corner; the zero after a -10 dBm one, row ``zero_after_strong_one``.
+   * - 37
+     - ``make wake`` on a fresh clone stopped at once, because the target depended only on the RTL.
+     - moderate
+     - Every make target that simulates depends on the layout, extraction, reduction and RTL that it needs.
+     - ``make wake`` on a fresh clone (README, Set-up and commands).
+   * - L1
+     - The model ignored IBIAS and changed D at the rising edge with no delay, so a logic that samples D on the rising edge passed its bench.
+     - moderate
+     - The model gives no decisions without the reference current and delays D by the comparator's measured delay.
+     - The logic's self-checking bench and its planted rising-edge fault.
+   * - L2
+     - The model's records held no offset.
+     - minor
+     - The records sweep the offset at plus and minus 3 sigma beside the nominal.
+     - ``doc/model_records.rst``.
+   * - L3
+     - The PD strap in the preamp crossed one VBASE-side unit of the pair.
+     - minor
+     - The strap runs round the end of the pair row.
+     - The preamp's own configuration (DRC, LVS, ``trip_point``).
+   * - L4
+     - VG had no ground ties beside M_ED's row ends, and R_A had them along its lower edge only.
+     - minor
+     - Ground ties close around VG and VBASE and along R_A's whole length.
+     - The detector's and averager's own configurations.
+   * - L5
+     - The block benches' preamp stand-ins were the old 11:9 pair.
+     - minor
+     - They are the drawn 13:9 pair in unit fingers.
+     - ``averager_tau`` and ``detector_envelope``.
+   * - L6
+     - The offset's 30 fixed seeds read low (1.01 mV over seeds 1 to 30 against 1.21 mV over seeds 31 to 130 for the preamp alone).
+     - minor
+     - The figure carries the standard error of a sigma from 30 samples (about 13 %).
+     - The datasheet's table.
+   * - L7
+     - Documents disagreed with the netlists on I_ED by corner, the trtol of ``sens``, the chgtol of ``isi``, the gate bias's drain time, tau_E and the conditions of the gate-leakage figures, and the records named no commit.
+     - minor
+     - The netlists' comments and the design notes agree, the gate leakage is printed with its drain voltage by ``make pseudo-resistor``, and the records' generators name the commit of their sources.
+     - ``make pseudo-resistor``; ``doc/crossings.rst`` and ``doc/sens_scaling.rst``.
+   * - L8
+     - "Zero DRC errors" did not say which rule groups signoff leaves out.
+     - minor
+     - The README says that antennas and the density and coverage rules are not checked, and why.
+     - The README.

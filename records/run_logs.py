@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,6 +13,18 @@ VIEWS = {"layout": "extracted", "schematic": "schematic"}
 
 class RecordError(Exception):
     pass
+
+
+def source_commit():
+    """The commit whose sources the runs used, as git names it in this checkout."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"cannot name the commit of the sources: {error}")
+    return f"commit {commit} with uncommitted changes" if changed else f"commit {commit}"
 
 
 def load_config(path):

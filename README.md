@@ -51,9 +51,10 @@ Departures from the specification and the architecture, with their runs in
 `doc/design_notes.rst`:
 
 - The detector's gate bias is a 150 kohm rhigh resistor, not the
-  pseudo-resistor that the specification names. M_ED's gate leakage (2.9 pA
-  at tt, 84 pA at fast_hot) lifts VG 28 mV (tt) to 60 mV (fast_hot) above
-  VBED through a pseudo-resistor, against the 3 mV the bias must hold, and a
+  pseudo-resistor that the specification names. M_ED's gate leakage at its
+  operating point (3.0 pA at tt with the drain at 0.91 V, 75 pA at fast_hot
+  with the drain at 1.11 V, `make pseudo-resistor`, schematic) lifts VG
+  28 mV (tt) to 60 mV (fast_hot) above VBED through a pseudo-resistor, against the 3 mV the bias must hold, and a
   1 Mohm resistor left VG high after a one long enough to read the next zero
   as a one at slow_cold.
 - The detector has a PD port, and PMOS headers open R_L and the preamp's
@@ -84,7 +85,7 @@ them under tt). Every row with its source is also in `doc/datasheet.rst`.
 |---|---|---|---|---|
 | IRQ on the code at -30 dBm, tt | IRQ = 1 | 1 |  |  |
 | IRQ on the code at -30 dBm | IRQ = 1 | 1 | 1 | 1 |
-| no IRQ on the code with bit 3 inverted | IRQ = 0 | 0 | 0 | 0 |
+| no IRQ on the code with CODE[10] inverted | IRQ = 0 | 0 | 0 | 0 |
 | no IRQ without input | IRQ = 0 | 0 | 0 | 0 |
 | BER 1e-3 sensitivity (estimate) | -36 dBm or better | -47.6 dBm | -51.7 dBm | -43.6 dBm |
 | sensitivity, stretch | -42 dBm or better | -47.6 dBm | -51.7 dBm | -43.6 dBm |
@@ -127,7 +128,12 @@ is the optimistic one, by up to 0.22 dB, and at slow_cold and fast_hot the
 pessimistic one (`doc/sens_scaling.rst`, `doc/margins.png`).
 
 The drawn blocks' own configurations, in the same run, each ended SIGNOFF
-PASS with zero DRC errors and an LVS match:
+PASS with zero DRC errors and an LVS match. signoff's DRC runs the kit's
+KLayout front-end and back-end decks and the extra rules of its maximal deck.
+It leaves out two rule groups: the antenna rules, which signoff does not
+check on a drawn block and which have not been run on these layouts, and the
+density and coverage rules of the kit's density deck, which the chip's fill
+meets and a single block cannot.
 
 | Block | Row | tt | slow_cold | fast_hot | Area |
 |---|---|---|---|---|---|
