@@ -49,8 +49,10 @@ echo "irq = $&irq"
 
 * decisions for the post script, resampled at 10 ns because the carrier's
 * points would make the file hundreds of megabytes
+set carrier_plot = $curplot
 linearize v(d) v(clk) v(pre_a) v(env)
 let sent = sent_code + 0*v(d)
 let level = vdd_level + 0*v(d)
 wrdata wake.txt v(d) v(clk) v(pre_a) v(env) sent level
+setplot $carrier_plot
 .endc
