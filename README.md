@@ -243,6 +243,7 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | `make model` | fits the model's parameters at the three corners into `build/model/` and compares its swing with the transistors |
 | `make signoff` | runs `signoff run signoff/javrik.toml` whole |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
+| `make pseudo-resistor` | runs the gate bias through a pseudo-resistor at tt and fast_hot on the schematic, with M_ED's gate current at its operating point (the run behind the 150 kohm gate bias) |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
 | `make model-records` | fits the model's parameters (`make model`), then runs the model's BER waterfall, wake-up probability and sample phase records into `doc/model_records.rst` and `doc/model_records.csv` (about 17 minutes on two cores) |
 | `make ber-png` | draws `doc/ber_waterfall.png` from `doc/model_records.csv` |
@@ -251,7 +252,7 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | `make flow-png` | draws `doc/javrik_logic_routed.png` from the flow's GDS |
 | `make wake-png` | runs the whole circuit waking on the code at tt with VE and VBASE kept (about an hour of CPU) and draws `doc/wake_waveform.png` |
 | `make margins-png` | draws `doc/margins.png` from the runs of `make sens-check` |
-| `make datasheet-table RUN="..."` | writes `doc/datasheet_figures.rst` from the last whole signoff run's values, with RUN naming that run |
+| `make datasheet-table RUN="..."` | writes `doc/datasheet_figures.rst` from the values of the last signoff run of each configuration, with RUN naming those runs |
 | `bash .ci/run` | what CI runs on a clean clone: installs what it uses, `make test`, every configuration in `signoff/`, then prints `signoff/pending` |
 
 ## Layout of the sources
