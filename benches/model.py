@@ -1,10 +1,11 @@
 """model: javrik_afe_model's parameters from block runs at the corner, and its swing against the transistors.
 
-The burst through the transistors is the comparison only and never feeds a parameter.
+The bursts through the transistors are the comparison only and never feed a parameter.
 """
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -12,15 +13,26 @@ import model_fit
 from sens_post import InputError, read
 
 POWER_DBM = -30
+
+# 3 dB above the sens bench's estimates in the CI run of commit 6d91b78 (-47.6, -51.7 and -43.6 dBm),
+# where the swing is a few mV and far from the clipping at VE's silence level
+NEAR_DBM = {"tt": -44.6, "slow_cold": -48.7, "fast_hot": -40.6}
+
 BURST_ON_S = 0.3e-6
 BURST_S = 2.5e-6
+# the transient runs on past the burst, so that the loaded window ends inside it
+BURST_TAIL_S = 0.2e-6
+# each level is the mean over 40 carrier periods, so that the ripple on VE drops out
+LEVEL_WINDOW_S = 40 / 915e6
+# the loaded level is also taken 1 us earlier, which shows how far VE has settled
+SETTLE_CHECK_S = 1e-6
 # the model starts with VE at VSS, so it settles for 5 us before its burst
 MODEL_SETTLE_S = 5e-6
 
 DECK = """* model {name}
 .include {header}
 .include {netlist}
-.param {parameters}
+{parameters}
 .include {root}/benches/javrik_bench.inc
 .include {root}/analog/javrik_afe.sp
 .include {root}/benches/{body}
@@ -31,7 +43,8 @@ DECK = """* model {name}
 def simulate(folder, paths, name, body, parameters):
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(name=name, body=body, parameters=parameters, **paths))
+        handle.write(DECK.format(name=name, body=body, parameters=f".param {parameters}" if parameters else "",
+                                 **paths))
     log_path = os.path.join(folder, name + ".log")
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -42,7 +55,7 @@ def simulate(folder, paths, name, body, parameters):
         raise RuntimeError(f"{name}: ngspice exit {done.returncode}, {'; '.join(errors[:3])}")
 
 
-def run_model(folder, root, parameter_file, vdd):
+def run_model(folder, root, parameter_file, vdd, power_dbm, name):
     """VE before and at the end of the same burst, from the model in Icarus."""
     image = os.path.join(folder, "model_burst.vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_burst", "-o", image,
@@ -54,18 +67,60 @@ def run_model(folder, root, parameter_file, vdd):
 
     settle_ns = MODEL_SETTLE_S * 1e9
     ran = subprocess.run(["vvp", "-n", image, f"+model_params={parameter_file}", f"+vdd={vdd}",
-                          f"+power_dbm={POWER_DBM}", f"+burst_on_ns={settle_ns:g}",
+                          f"+power_dbm={power_dbm}", f"+burst_on_ns={settle_ns:g}",
                           f"+burst_off_ns={settle_ns + BURST_S * 1e9:g}"],
                          cwd=folder, capture_output=True, text=True)
     output = ran.stdout + ran.stderr
-    with open(os.path.join(folder, "model_burst.log"), "w") as log:
+    with open(os.path.join(folder, name + ".log"), "w") as log:
         log.write(output)
 
     # vvp reports some run-time faults and still exits with 0
     if ran.returncode != 0 or "error" in output.lower():
         raise RuntimeError(f"vvp exit {ran.returncode}: {output.strip()[-300:]}")
     return model_fit.parse_burst([line for line in ran.stdout.splitlines() if line.startswith("ve_")],
-                                 "model burst")
+                                 name)
+
+
+def views(netlist):
+    """The blocks of the bench's netlist in words, read from the comment line above each subcircuit."""
+    kinds = {}
+    with open(netlist) as lines:
+        for line in lines:
+            found = re.match(r"^\* (javrik_\w+), extracted\b", line)
+            if found:
+                kinds[found.group(1)] = "extracted"
+            found = re.match(r"^\.subckt (javrik_\w+)", line, re.IGNORECASE)
+            if found:
+                kinds.setdefault(found.group(1), "schematic")
+    if not kinds:
+        raise InputError(f"{netlist} holds no javrik block")
+    return ", ".join(f"{kind} {cell}" for cell, kind in kinds.items())
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "analog", "benches",
+                              "model", "layout"], capture_output=True, text=True)
+    if done.returncode != 0:
+        return "unknown commit"
+    return done.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def transistor_burst(folder, paths, power_dbm, name):
+    """VE's quiet and loaded levels, and the loaded level 1 us earlier, from one burst of the front end."""
+    result = os.path.join(folder, "model_burst.txt")
+    if os.path.exists(result):
+        os.remove(result)
+    burst_off = BURST_ON_S + BURST_S
+    simulate(folder, paths, name, "model_burst.cir",
+             f"pdbm={power_dbm} burst_on={BURST_ON_S:g} burst_off={burst_off:g} stop={burst_off + BURST_TAIL_S:g}")
+    trace = read(result, lambda lines, where: model_fit.parse_trace(lines, 2, where))
+    return {
+        "ve_quiet_v": model_fit.window_mean(trace, BURST_ON_S - LEVEL_WINDOW_S, BURST_ON_S),
+        "ve_loaded_v": model_fit.window_mean(trace, burst_off - LEVEL_WINDOW_S, burst_off),
+        "ve_earlier_v": model_fit.window_mean(trace, burst_off - SETTLE_CHECK_S - LEVEL_WINDOW_S,
+                                              burst_off - SETTLE_CHECK_S),
+    }
 
 
 def main():
@@ -93,25 +148,47 @@ def main():
         simulate(folder, paths, "model_trip", "trip.cir", f"level={silence:.9g}")
         trip = read(os.path.join(folder, "trip.txt"), model_fit.parse_trip)
 
+        delay_path = os.path.join(folder, "model_delay.txt")
+        if os.path.exists(delay_path):
+            os.remove(delay_path)
+        simulate(folder, paths, "model_delay", "model_delay.cir", "")
+        trace = read(delay_path, lambda lines, where: model_fit.parse_trace(lines, 3, where))
+        delay = model_fit.comparator_delay(trace, vdd)
+
         parameters, i_ed, slices = model_fit.fit(point, table, steps, trip, vdd)
+        parameters["delay"] = delay
+        header = (f"generated by benches/model.py (make model) at {corner} on commit {commit()}, "
+                  f"{views(paths['netlist'])}")
         with open(parameter_file, "w") as handle:
-            handle.write(model_fit.parameter_lines(parameters, slices))
+            handle.write(model_fit.parameter_lines(parameters, slices, header))
 
-        simulate(folder, paths, "model_burst", "model_burst.cir",
-                 f"pdbm={POWER_DBM} burst_on={BURST_ON_S:g} burst_off={BURST_ON_S + BURST_S:g}")
-        transistors = read(os.path.join(folder, "model_burst.txt"), model_fit.parse_burst)
-        model = run_model(folder, root, parameter_file, vdd)
-
-        transistor_swing = transistors["ve_quiet_v"] - transistors["ve_loaded_v"]
-        model_swing = model["ve_quiet_v"] - model["ve_loaded_v"]
-        error = model_fit.swing_error_db(model_swing, transistor_swing)
+        # the specification's power, then the corner's power near its sensitivity
+        swings = {}
+        for label, power_dbm in (("", POWER_DBM), ("_near", NEAR_DBM[corner])):
+            transistors = transistor_burst(folder, paths, power_dbm, "model_burst" + label)
+            model = run_model(folder, root, parameter_file, vdd, power_dbm, "model_icarus" + label)
+            transistor_swing = transistors["ve_quiet_v"] - transistors["ve_loaded_v"]
+            model_swing = model["ve_quiet_v"] - model["ve_loaded_v"]
+            swings[label] = {
+                "error": model_fit.swing_error_db(model_swing, transistor_swing),
+                "model": model_swing,
+                "transistors": transistor_swing,
+                "settling": (transistors["ve_earlier_v"] - transistors["ve_loaded_v"]) / transistor_swing,
+            }
     except (OSError, RuntimeError, InputError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
-    print(f"swing_error_db = {error:.3f}")
-    print(f"swing_model_v = {model_swing:.4f}")
-    print(f"swing_transistor_v = {transistor_swing:.4f}")
+    far, near = swings[""], swings["_near"]
+    print(f"swing_error_db = {far['error']:.3f}")
+    print(f"swing_model_v = {far['model']:.4f}")
+    print(f"swing_transistor_v = {far['transistors']:.4f}")
+    print(f"near_dbm = {NEAR_DBM[corner]:.1f}")
+    print(f"near_swing_error_db = {near['error']:.3f}")
+    print(f"near_swing_model_mv = {near['model'] * 1e3:.4f}")
+    print(f"near_swing_transistor_mv = {near['transistors'] * 1e3:.4f}")
+    print(f"near_settling_pct = {near['settling'] * 100:.3f}")
+    print(f"comparator_delay_ns = {delay * 1e9:.3f}")
     print(f"ve_silence_v = {silence:.4f}")
     print(f"vbed_mv = {parameters['vbed'] * 1e3:.2f}")
     print(f"i_ed_ua = {i_ed * 1e6:.4f}")

@@ -14,20 +14,11 @@ BSRC SOURCE 0 V = {2*sqrt(100*pwr(10,(pdbm-30)/10))} * v(ENV) * sin(2*3.14159265
 XMATCH SOURCE RFIN bench_match
 XFRONT RFIN IBIAS PD PRE_G PRE_A OUTP OUTN VDDA 0 javrik_front
 
-.csparam burst_on={burst_on}
-.csparam burst_off={burst_off}
+.csparam stop={stop}
 
+* VE's levels are averaged by model_fit.window_mean, which checks that each window lies in the run
 .control
 save v(xfront.ve)
-tran 10n $&burst_off
-
-* each level is the mean over 40 carrier periods, so that the ripple on VE drops out
-let quiet = -1
-let loaded = -1
-let quiet_start = burst_on - 40/915e6
-let loaded_start = burst_off - 40/915e6
-meas tran quiet avg v(xfront.ve) from=$&quiet_start to=$&burst_on
-meas tran loaded avg v(xfront.ve) from=$&loaded_start to=$&burst_off
-echo "ve_quiet_v $&quiet" > model_burst.txt
-echo "ve_loaded_v $&loaded" >> model_burst.txt
+tran 10n $&stop
+wrdata model_burst.txt v(xfront.ve)
 .endc

@@ -10,6 +10,9 @@ STEP_KEYS = ("tau_e_s", "tau_pre_s", "tau_a_s")
 BURST_KEYS = ("ve_quiet_v", "ve_loaded_v")
 TRIP_KEYS = ("vth_v",)
 
+# decisions of the delay deck, D's levels after its rising CLK edges
+DELAY_DECISIONS = (1, 0, 1, 0, 1, 0)
+
 # weak-inversion span below VBED over which n V_T is fitted
 SLOPE_SPAN_V = 0.1
 # slices closer than this to the silence slice are dropped, which keeps the silence slice exact
@@ -104,6 +107,92 @@ def kept_slices(slices, silence):
     return [drain for drain in sorted(slices) if drain == key or abs(drain - silence) > DRAIN_CLEARANCE_V]
 
 
+def parse_trace(lines, columns, where="trace"):
+    """Rows of wrdata: time and columns - 1 values, at rising times."""
+    rows = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise InputError(f"{where}: '{line.strip()[:60]}' does not hold {columns} numbers")
+        row = tuple(number(word, where) for word in words)
+        if rows and row[0] < rows[-1][0]:
+            raise InputError(f"{where}: time runs backwards at {row[0]:g} s")
+        rows.append(row)
+    if len(rows) < 2:
+        raise InputError(f"{where}: {len(rows)} rows, a trace needs two or more")
+    return rows
+
+
+def value_at(trace, moment, column=1):
+    """Linear interpolation of one column at moment, which must lie inside the trace."""
+    if not trace[0][0] <= moment <= trace[-1][0]:
+        raise InputError(f"{moment:g} s lies outside the run, {trace[0][0]:g} to {trace[-1][0]:g} s")
+    for before, after in zip(trace, trace[1:]):
+        if before[0] <= moment <= after[0]:
+            if after[0] == before[0]:
+                return after[column]
+            share = (moment - before[0]) / (after[0] - before[0])
+            return before[column] + share * (after[column] - before[column])
+    raise InputError(f"no sample brackets {moment:g} s")
+
+
+def window_mean(trace, start, stop, column=1):
+    """Time average of one column from start to stop by the trapezoidal rule, inside the run only."""
+    if not stop > start:
+        raise InputError(f"the window {start:g} to {stop:g} s is empty")
+    if start < trace[0][0] or stop > trace[-1][0]:
+        raise InputError(f"the window {start:g} to {stop:g} s runs outside the run, "
+                         f"{trace[0][0]:g} to {trace[-1][0]:g} s")
+    points = [(start, value_at(trace, start, column))]
+    points += [(row[0], row[column]) for row in trace if start < row[0] < stop]
+    points.append((stop, value_at(trace, stop, column)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def crossings(trace, column, level):
+    """(time, rising) of every crossing of level by one column, interpolated."""
+    found = []
+    for before, after in zip(trace, trace[1:]):
+        low, high = before[column], after[column]
+        if (low < level <= high) or (low >= level > high):
+            share = (level - low) / (high - low)
+            found.append((before[0] + share * (after[0] - before[0]), high > low))
+    return found
+
+
+def clock_delays(trace, vdd):
+    """Delay from each rising CLK edge to D's crossing of half the supply, and D's level after it.
+
+    trace rows are (time, CLK, D). D is read half a clock period after each edge; an edge
+    after which D does not cross within that half period has no delay.
+    """
+    half = vdd / 2
+    edges = [moment for moment, rising in crossings(trace, 1, half) if rising]
+    d_edges = [moment for moment, _ in crossings(trace, 2, half)]
+    delays, levels = [], []
+    for edge, following in zip(edges, edges[1:]):
+        read_at = edge + (following - edge) / 2
+        changes = [moment - edge for moment in d_edges if edge <= moment < read_at]
+        delays.append(changes[0] if changes else None)
+        levels.append(1 if value_at(trace, read_at, 2) > half else 0)
+    return delays, levels
+
+
+def comparator_delay(trace, vdd, expected=DELAY_DECISIONS):
+    """The longest delay over the deck's decisions, each of which must change D."""
+    delays, levels = clock_delays(trace, vdd)
+    if len(levels) < len(expected):
+        raise InputError(f"{len(levels)} clock edges read, {len(expected)} expected")
+    if tuple(levels[:len(expected)]) != tuple(expected):
+        raise InputError(f"D read {levels} after the clock edges, {list(expected)} expected")
+    if any(delay is None for delay in delays[:len(expected)]):
+        raise InputError("D did not change after every clock edge")
+    return max(delays[:len(expected)])
+
+
 def fit(point, table, steps, trip, vdd):
     """The model's parameters by the names of its parameter file, I_ED, and the slices to write."""
     silence = point["ve_silence_v"]
@@ -122,13 +211,15 @@ def fit(point, table, steps, trip, vdd):
         "tau_a": steps["tau_a_s"],
         "vth": trip["vth_v"],
         "sigma": sigma(point),
+        "offset": 0.0,
     }
     return parameters, i_ed, {drain: table[drain] for drain in kept_slices(table, silence)}
 
 
-def parameter_lines(parameters, slices):
-    """The model's file: name-value lines, then a drain line and its id lines for each slice."""
-    lines = [f"{name} {value:.6e}" for name, value in parameters.items()]
+def parameter_lines(parameters, slices, header=""):
+    """The model's file: a comment line, name-value lines, then a drain line and its id lines for each slice."""
+    lines = [f"# {header}"] if header else []
+    lines += [f"{name} {value:.6e}" for name, value in parameters.items()]
     for drain in sorted(slices):
         lines.append(f"drain {drain:.6e}")
         lines.extend(f"id {gate:.6e} {current:.6e}" for gate, current in slices[drain])

@@ -128,6 +128,66 @@ def test_swing_error_is_a_magnitude_in_both_orders():
         model_fit.swing_error_db(0.8, -0.1)
 
 
+# traces, windows and the comparator delay
+
+def test_parse_trace_known_answer_and_garbled_rows():
+    assert model_fit.parse_trace(["0 1", "1e-9 2", ""], 2) == [(0.0, 1.0), (1e-9, 2.0)]
+    for rows in (["0 1", "1e-9"], ["0 1", "1e-9 two"], ["1e-9 1", "0 2"], ["0 1"], ["0 1", "1e-9 nan"]):
+        with pytest.raises(InputError):
+            model_fit.parse_trace(rows, 2)
+
+
+def test_window_mean_known_answer():
+    ramp = [(step * 1e-9, 0.5 + 0.1 * step) for step in range(11)]
+    assert model_fit.window_mean(ramp, 2e-9, 6e-9) == pytest.approx(0.9, rel=1e-9)
+    assert model_fit.window_mean(ramp, 2.5e-9, 3.5e-9) == pytest.approx(0.8, rel=1e-9)
+    falling = [(time, 2.0 - value) for time, value in ramp]
+    assert model_fit.window_mean(falling, 2e-9, 6e-9) == pytest.approx(1.1, rel=1e-9)
+
+
+def test_window_mean_refuses_a_window_past_the_run():
+    ramp = [(step * 1e-9, 0.1 * step) for step in range(11)]
+    for start, stop in ((9e-9, 11e-9), (-1e-9, 2e-9), (3e-9, 3e-9), (4e-9, 3e-9)):
+        with pytest.raises(InputError):
+            model_fit.window_mean(ramp, start, stop)
+
+
+def clocked_trace(rise_ns, fall_ns, levels=model_fit.DELAY_DECISIONS, vdd=1.2, period_ns=2500.0):
+    """CLK and D with 1 ns edges, D moving rise_ns or fall_ns after each rising CLK edge ends.
+
+    Both cross half the supply 0.5 ns into their edges, so each delay reads 1 ns longer.
+    """
+    rows = []
+    level = 0
+    for index in range(len(levels) + 1):
+        start = 1000.0 + index * period_ns
+        wanted = levels[index] if index < len(levels) else level
+        moved = start + (rise_ns if wanted else fall_ns)
+        rows += [(start - 1.0, 0.0, level), (start, vdd, level)]
+        if wanted != level:
+            rows += [(moved, vdd, level), (moved + 1.0, vdd, wanted)]
+        level = wanted
+        rows += [(start + period_ns / 2, vdd, level), (start + period_ns / 2 + 1.0, 0.0, level)]
+    return [(time * 1e-9, clock, vdd * d) for time, clock, d in rows]
+
+
+def test_comparator_delay_known_answer_in_both_orders():
+    assert model_fit.comparator_delay(clocked_trace(7.0, 3.0), 1.2) == pytest.approx(8.0e-9, rel=1e-6)
+    assert model_fit.comparator_delay(clocked_trace(3.0, 7.0), 1.2) == pytest.approx(8.0e-9, rel=1e-6)
+    delays, levels = model_fit.clock_delays(clocked_trace(3.0, 7.0), 1.2)
+    assert levels == list(model_fit.DELAY_DECISIONS)
+    assert delays[:2] == pytest.approx([4.0e-9, 8.0e-9], rel=1e-6)
+
+
+def test_comparator_delay_refuses_a_wrong_or_missing_decision():
+    with pytest.raises(InputError):
+        model_fit.comparator_delay(clocked_trace(3.0, 7.0, (1, 0, 1, 1, 1, 0)), 1.2)
+    with pytest.raises(InputError):
+        model_fit.comparator_delay(clocked_trace(3.0, 7.0)[:20], 1.2)
+    with pytest.raises(InputError):
+        model_fit.comparator_delay(clocked_trace(3.0, 7.0, (0, 0, 0, 0, 0, 0)), 1.2)
+
+
 # the model in Icarus
 
 @pytest.fixture(scope="module")
@@ -152,8 +212,13 @@ def write(path, parameters, rows=()):
     return path
 
 
-LAW = {"r_l": R_L, "i_ed": I_ED, "vbed": VBED, "n_vt": N_VT, "gain": 14.0, "tau_e": 1e-7,
-       "tau_a": 1e-4, "tau_pre": 8e-7, "vth": 0.012, "sigma": 4e-4, "ve_floor": 0.05}
+LAW = {"r_l": R_L, "vbed": VBED, "n_vt": N_VT, "gain": 14.0, "tau_e": 1e-7, "tau_a": 1e-4,
+       "tau_pre": 8e-7, "vth": 0.012, "offset": 0.0, "sigma": 4e-4, "delay": 5e-9}
+
+# the saturated device as a table without drain lines, exponential in the gate voltage, so
+# that the model's interpolation in the logarithm is exact
+LAW_TABLE = [f"id {VBED - 0.2 + 0.005 * step:.9e} {I_ED * math.exp((0.005 * step - 0.2) / N_VT):.9e}\n"
+             for step in range(81)]
 
 
 def gate_amplitude(power_dbm, gain=14.0):
@@ -162,7 +227,7 @@ def gate_amplitude(power_dbm, gain=14.0):
 
 @pytest.mark.parametrize("power_dbm", [-55, -45])
 def test_model_without_table_follows_the_bessel_law(image, tmp_path, power_dbm):
-    done, levels = burst(image, write(tmp_path / "law.params", LAW), power_dbm)
+    done, levels = burst(image, write(tmp_path / "law.params", LAW, LAW_TABLE), power_dbm)
     assert done.returncode == 0, done.stderr
     expected = R_L * I_ED * (bessel_i0(gate_amplitude(power_dbm) / N_VT) - 1)
     assert levels["ve_quiet_v"] == pytest.approx(VDD - R_L * I_ED, abs=1e-6)
@@ -171,7 +236,8 @@ def test_model_without_table_follows_the_bessel_law(image, tmp_path, power_dbm):
 
 def test_model_settles_with_tau_e(image, tmp_path):
     slow = dict(LAW, tau_e=2e-6)
-    done, levels = burst(image, write(tmp_path / "slow.params", slow), -45, length_ns=2000, settle_ns=40000)
+    done, levels = burst(image, write(tmp_path / "slow.params", slow, LAW_TABLE), -45, length_ns=2000,
+                         settle_ns=40000)
     assert done.returncode == 0, done.stderr
     expected = R_L * I_ED * (bessel_i0(gate_amplitude(-45) / N_VT) - 1) * (1 - math.exp(-1))
     assert levels["ve_quiet_v"] - levels["ve_loaded_v"] == pytest.approx(expected, rel=0.03)
@@ -191,10 +257,8 @@ def solve_load_line(amplitude, angles=400):
 def test_model_with_table_meets_the_load_line(image, tmp_path):
     drains = [0.005 * step for step in range(1, 41)] + [0.25, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2]
     slices = model_fit.parse_table(table_rows(drains))
-    parameters = {name: LAW[name] for name in ("r_l", "vbed", "n_vt", "gain", "tau_e", "tau_a", "tau_pre",
-                                               "vth", "sigma")}
     path = tmp_path / "table.params"
-    path.write_text(model_fit.parameter_lines(parameters, slices))
+    path.write_text(model_fit.parameter_lines(LAW, slices, "generated by the test"))
     for power_dbm in (-45, -30):
         done, levels = burst(image, path, power_dbm)
         assert done.returncode == 0, done.stderr
@@ -202,13 +266,20 @@ def test_model_with_table_meets_the_load_line(image, tmp_path):
         assert levels["ve_loaded_v"] == pytest.approx(solve_load_line(gate_amplitude(power_dbm)), abs=2e-3)
 
 
+def complete_file(**changes):
+    return "".join(f"{name} {value}\n" for name, value in dict(LAW, **changes).items())
+
+
 @pytest.mark.parametrize("text", [
-    "r_l 180e3\nwidth 1\n",
-    "r_l\n",
-    "drain 0.5\nid 0.1 1e-9\nid 0.2 -1e-8\n",
-    "drain 0.5\nid 0.1 1e-9\nid 0.05 1e-8\n",
-    "drain 0.5\nid 0.1 1e-9\nid 0.2 1e-8\ndrain 0.4\nid 0.1 1e-9\nid 0.2 1e-8\n",
-    "drain 0.5\nid 0.1 1e-9\n",
+    complete_file() + "width 1\n",
+    complete_file() + "r_l\n",
+    complete_file() + "drain 0.5\nid 0.1 1e-9\nid 0.2 -1e-8\n",
+    complete_file() + "drain 0.5\nid 0.1 1e-9\nid 0.05 1e-8\n",
+    complete_file() + "drain 0.5\nid 0.1 1e-9\nid 0.2 1e-8\ndrain 0.4\nid 0.1 1e-9\nid 0.2 1e-8\n",
+    complete_file() + "drain 0.5\nid 0.1 1e-9\n",
+    complete_file(),
+    complete_file(delay=0.0) + "".join(LAW_TABLE),
+    "".join(line for line in complete_file().splitlines(True) if not line.startswith("sigma")) + "".join(LAW_TABLE),
 ])
 def test_model_refuses_a_garbled_parameter_file(image, tmp_path, text):
     path = tmp_path / "garbled.params"
@@ -216,6 +287,63 @@ def test_model_refuses_a_garbled_parameter_file(image, tmp_path, text):
     done, levels = burst(image, path, -30)
     assert done.returncode != 0
     assert not levels
+
+
+def test_model_reads_a_file_with_its_generator_line(image, tmp_path):
+    path = tmp_path / "named.params"
+    path.write_text("# generated by the test, commit 0000000\n" + complete_file() + "".join(LAW_TABLE))
+    done, levels = burst(image, path, -45)
+    assert done.returncode == 0, done.stderr
+    assert levels["ve_quiet_v"] == pytest.approx(VDD - R_L * I_ED, abs=1e-6)
+
+
+def test_model_stops_without_a_parameter_file(tmp_path):
+    image = tmp_path / "bare.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "model_burst", "-o", str(image),
+                    str(ROOT / "benches" / "model_burst.sv"), str(ROOT / "model" / "javrik_afe_model.sv")],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+vdd={VDD}", "+power_dbm=-30", "+burst_on_ns=100",
+                           "+burst_off_ns=200"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "ve_quiet_v" not in done.stdout
+
+
+# decisions, the reference current and the comparator delay
+
+@pytest.fixture(scope="module")
+def decision_image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("decision") / "model_decision_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "model_decision_tb", "-o", str(path),
+                    str(ROOT / "tests" / "cases" / "model_decision_tb.sv"),
+                    str(ROOT / "model" / "javrik_afe_model.sv")], check=True)
+    return path
+
+
+def decisions(image, tmp_path, power_dbm, ibias, delay=5e-9):
+    path = tmp_path / "decision.params"
+    path.write_text(complete_file(delay=delay, sigma=1e-9) + "".join(LAW_TABLE))
+    done = subprocess.run(["vvp", "-n", str(image), f"+model_params={path}", f"+power_dbm={power_dbm}",
+                           f"+ibias={ibias}"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return [tuple(line.split()) for line in done.stdout.splitlines() if line.split()[0] in
+            ("at_edge", "before_delay", "after_delay")]
+
+
+@pytest.mark.parametrize("delay", [5e-9, 40e-9])
+def test_d_is_unknown_until_the_comparator_delay(decision_image, tmp_path, delay):
+    seen = decisions(decision_image, tmp_path, -30, 100e-9, delay)
+    assert seen == [("at_edge", "x"), ("before_delay", "x"), ("after_delay", "1")] * 3
+
+
+def test_d_reads_zero_in_silence(decision_image, tmp_path):
+    seen = decisions(decision_image, tmp_path, -90, 100e-9)
+    assert [value for name, value in seen if name == "after_delay"] == ["0"] * 3
+
+
+@pytest.mark.parametrize("ibias", [0.0, 40e-9])
+def test_no_decision_without_the_reference_current(decision_image, tmp_path, ibias):
+    seen = decisions(decision_image, tmp_path, -30, ibias)
+    assert seen == [(name, "0") for name in ("at_edge", "before_delay", "after_delay")] * 3
 
 
 def test_model_refuses_a_missing_parameter_file(image, tmp_path):
