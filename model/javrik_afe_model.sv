@@ -4,7 +4,9 @@ module javrik_afe_model #(
     parameter string PARAMS = "",
     parameter int    SEED   = 1
 ) (
-    input  real  RFIN,
+    input  real  RFIN,   // available power at the pin in W
+    // current in A that the pin sinks from its reference, 100e-9 when driven; below half of
+    // that (an undriven real port reads 0.0) the comparator takes no decisions and D stays 0
     input  real  IBIAS,
     input  logic CLK,
     input  logic PD,
@@ -22,18 +24,11 @@ module javrik_afe_model #(
   localparam real R_SOURCE = 50.0;
   localparam real PI = 3.14159265358979;
 
-  // tt figures of the model bench, replaced from the file named by PARAMS or +model_params
-  real r_l = 183.6e3;
-  real i_ed = 1.593e-6;
-  real vbed = 0.1856;
-  real n_vt = 0.0321;
-  real gain = 14.54;
-  real tau_e = 0.135e-6;
-  real tau_a = 118.5e-6;
-  real tau_pre = 0.775e-6;
-  real vth = 12.79e-3;
-  real offset = 0.0;
-  real sigma = 0.688e-3;
+  localparam real IBIAS_NOMINAL = 100.0e-9;
+  localparam int  PARAMETERS = 11;
+
+  // every figure comes from the file named by PARAMS or +model_params, which must set them all
+  real r_l, vbed, n_vt, gain, tau_e, tau_a, tau_pre, vth, offset, sigma, delay;
   real ve_floor = 0.05;
   real step = 20.0e-9;
 
@@ -74,7 +69,6 @@ module javrik_afe_model #(
     int d;
     real share;
     if (vd <= 0.0) return 0.0;
-    if (drains == 0) return i_ed * $exp((vg - vbed) / n_vt) * (vd < ve_floor ? vd / ve_floor : 1.0);
     if (vd <= table_vd[0]) return slice_current(0, vg) * vd / table_vd[0];
     for (d = 1; d < drains; d++)
       if (vd <= table_vd[d]) begin
@@ -118,15 +112,18 @@ module javrik_afe_model #(
   endfunction
 
   task automatic read_params(input string path);
-    int fd, found;
+    int fd, found, given;
     string name;
     real value, current;
+    given = 0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model parameters %s cannot be read", path);
     while (!$feof(fd)) begin
       found = $fscanf(fd, "%s", name);
       if (found != 1) break;
-      if (name == "drain") begin
+      if (name.substr(0, 0) == "#") begin
+        void'($fgets(name, fd));
+      end else if (name == "drain") begin
         found = $fscanf(fd, "%f\n", value);
         if (found != 1 || drains == MAX_DRAINS) $fatal(1, "bad drain line in %s", path);
         if (drains > 0 && (points[drains-1] < 2 || value <= table_vd[drains-1]))
@@ -155,22 +152,25 @@ module javrik_afe_model #(
         if (found != 1) $fatal(1, "bad line %s in %s", name, path);
 
         // Icarus compares a string case item by width and never matches, so the names go through ==
-        if (name == "r_l") r_l = value;
-        else if (name == "i_ed") i_ed = value;
-        else if (name == "vbed") vbed = value;
-        else if (name == "n_vt") n_vt = value;
-        else if (name == "gain") gain = value;
-        else if (name == "tau_e") tau_e = value;
-        else if (name == "tau_a") tau_a = value;
-        else if (name == "tau_pre") tau_pre = value;
-        else if (name == "vth") vth = value;
-        else if (name == "offset") offset = value;
-        else if (name == "sigma") sigma = value;
-        else if (name == "ve_floor") ve_floor = value;
+        if (name == "r_l") begin r_l = value; given |= 1 << 0; end
+        else if (name == "vbed") begin vbed = value; given |= 1 << 1; end
+        else if (name == "n_vt") begin n_vt = value; given |= 1 << 2; end
+        else if (name == "gain") begin gain = value; given |= 1 << 3; end
+        else if (name == "tau_e") begin tau_e = value; given |= 1 << 4; end
+        else if (name == "tau_a") begin tau_a = value; given |= 1 << 5; end
+        else if (name == "tau_pre") begin tau_pre = value; given |= 1 << 6; end
+        else if (name == "vth") begin vth = value; given |= 1 << 7; end
+        else if (name == "offset") begin offset = value; given |= 1 << 8; end
+        else if (name == "sigma") begin sigma = value; given |= 1 << 9; end
+        else if (name == "delay") begin delay = value; given |= 1 << 10; end
         else $fatal(1, "unknown parameter %s in %s", name, path);
       end
     end
     $fclose(fd);
+    if (given != (1 << PARAMETERS) - 1)
+      $fatal(1, "%s misses parameters (mask %b, in the order r_l first)", path, given);
+    if (drains == 0) $fatal(1, "%s holds no drain current table", path);
+    if (delay <= 0.0 || delay >= 1.0e-6) $fatal(1, "comparator delay %g s in %s", delay, path);
     if (drains > 0 && points[drains-1] < 2) $fatal(1, "the last slice in %s has under two points", path);
     if (drains > 0 && table_vd[0] < 0.0) table_vd[0] = ve_floor;
   endtask
@@ -185,7 +185,8 @@ module javrik_afe_model #(
     string path;
     path = PARAMS;
     void'($value$plusargs("model_params=%s", path));
-    if (path != "") read_params(path);
+    if (path == "") $fatal(1, "javrik_afe_model needs a parameter file (PARAMS or +model_params)");
+    read_params(path);
     #0;
     settle_levels();
     ve = VSS;
@@ -208,8 +209,28 @@ module javrik_afe_model #(
   end
 
   // decision on the rising clock edge, held through the low phase
-  always @(posedge CLK or posedge PD)
-    if (PD) D <= 1'b0;
-    else D <= (vbase - ve - vth - offset + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6) > 0.0;
+  // D is unknown from the edge until the comparator's delay has passed, so a flop that
+  // samples it on that edge reads X instead of a value that depends on event order.
+  int  generation = 0;
+  bit  deciding = 1'b0;
+  logic decision;
+
+  always @(posedge PD) begin
+    generation++;
+    D = 1'b0;
+  end
+
+  always @(posedge CLK)
+    if (deciding) $fatal(1, "CLK rose again within the comparator delay of %g s", delay);
+    else if (!PD && IBIAS > 0.5 * IBIAS_NOMINAL) begin
+      int taken;
+      taken = ++generation;
+      decision = (vbase - ve - vth - offset + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6) > 0.0;
+      deciding = 1'b1;
+      D = 1'bx;
+      #(delay * 1e9);
+      deciding = 1'b0;
+      if (taken == generation) D = decision;
+    end
 
 endmodule
