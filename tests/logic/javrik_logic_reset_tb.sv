@@ -21,7 +21,7 @@ module javrik_logic_reset_tb;
   wire d_latch, pre_g, pre_a, irq;
   wire d = latch_on ? d_latch : 1'bx;
 
-  javrik_afe_model #(.SEED(41)) afe (
+  javrik_afe_model #(.PARAMS("model/javrik_afe_model_tt.txt"), .SEED(41)) afe (
       .RFIN(rfin), .IBIAS(ibias), .CLK(clk), .PD(pd), .PRE_G(pre_g), .PRE_A(pre_a),
       .D(d_latch), .VDDA(vdda), .VSS(vss));
 

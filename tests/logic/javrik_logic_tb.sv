@@ -12,8 +12,12 @@ module javrik_logic_tb;
   localparam real CODE_DELAY = 20000.0;
   localparam real STRONG_DBM = -30.0;
 
-  // about the BER 1e-3 point of the model's built-in tt defaults (exponential law, no table)
-  localparam real NEAR_DBM = -48.9;
+  // The logic's clock lags the comparator's by its clock tree, well inside the comparator
+  // delay, so a flop that samples D on the rising edge reads the model's unknown value.
+  localparam real CLOCK_TREE = 1.0;
+
+  // about the BER 1e-3 point of the fitted tt model
+  localparam real NEAR_DBM = -47.5;
 
   logic clock_free = 1'b0;
   logic clock_on = 1'b1;
@@ -26,21 +30,23 @@ module javrik_logic_tb;
   real vss = 0.0;
 
   wire clk = clock_free & clock_on;
+  wire logic_clk;
+  assign #(CLOCK_TREE) logic_clk = clk;
   wire d_typical, d_slow, pre_g, pre_a, irq;
   wire d = slow ? d_slow : d_typical;
 
-  javrik_afe_model #(.SEED(17)) afe (
+  javrik_afe_model #(.PARAMS("model/javrik_afe_model_tt.txt"), .SEED(17)) afe (
       .RFIN(rfin), .IBIAS(ibias), .CLK(clk), .PD(pd), .PRE_G(pre_g), .PRE_A(pre_a),
       .D(d_typical), .VDDA(vdda), .VSS(vss));
 
-  // Slower envelope (tau_E 0.5 us) so that the early sample of a zero after a
-  // one reads one and only the late phase carries the code.
-  javrik_afe_model #(.PARAMS("tests/cases/model_slow_envelope.txt"), .SEED(29)) slow_afe (
+  // Slower envelope (tau_E 0.5 us, set at 0.5 ns) so that the early sample of a
+  // zero after a one reads one and only the late phase carries the code.
+  javrik_afe_model #(.PARAMS("model/javrik_afe_model_tt.txt"), .SEED(29)) slow_afe (
       .RFIN(rfin), .IBIAS(ibias), .CLK(clk), .PD(pd), .PRE_G(pre_g), .PRE_A(pre_a),
       .D(d_slow), .VDDA(vdda), .VSS(vss));
 
   javrik_logic dut (
-      .CLK(clk), .PD(pd), .CODE(pins), .D(d), .PRE_G(pre_g), .PRE_A(pre_a), .IRQ(irq));
+      .CLK(logic_clk), .PD(pd), .CODE(pins), .D(d), .PRE_G(pre_g), .PRE_A(pre_a), .IRQ(irq));
 
   // 400 kHz, rising edges at 1.25 us + 2.5 us k
   always #(HALF_PERIOD) clock_free = ~clock_free;
@@ -230,7 +236,9 @@ module javrik_logic_tb;
   initial begin
     logic irq_before_pd;
 
-    #(1.0);
+    #(0.5);
+    slow_afe.tau_e = 0.5e-6;
+    #(0.5);
     pd = 1'b1;
     #(10.0);
     check("power_down_outputs", "PRE_G and PRE_A high and IRQ low in power-down",
@@ -289,6 +297,15 @@ module javrik_logic_tb;
     wait_for_bits(1'b0);
     send(FLIPPED_CODE, STRONG_DBM);
     expect_irq("code_changed_sent_new", "no IRQ on the code set after the seventh edge", 1'b0);
+
+    // CODE changed between the fifth falling edge (PRE_G falls) and the sixth (PRE_A falls)
+    power_down(WAKE_CODE);
+    power_up(1'b0);
+    wait_until(next_fall(pd_fall) + 4.0 * PERIOD + 100.0);
+    pins = FLIPPED_CODE;
+    wait_for_bits(1'b0);
+    send(FLIPPED_CODE, STRONG_DBM);
+    expect_irq("code_changed_before_sixth_edge", "IRQ on the code set before PRE_A falls", 1'b1);
 
     // pins pass through the pattern that the register holds
     power_down(WAKE_CODE);
