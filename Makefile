@@ -135,13 +135,13 @@ datasheet-table:
 		signoff/javrik.limits.toml signoff/javrik.toml
 
 RECORD_JOBS ?= 2
-MODEL_RECORDS = records/model_records.toml records/model_records.py records/model_records_tb.sv rtl/javrik_logic.sv model/javrik_afe_model.sv
+MODEL_RECORDS = records/model_records.toml records/model_records.py records/model_records_tb.sv rtl/javrik_logic.sv model/javrik_afe_model.sv \
+	$(MODEL_CORNERS:%=model/javrik_afe_model_%.txt)
 
 .PHONY: model-records ber-png
 
-# the model's BER waterfall, wake-up and sample phase records into doc/model_records.rst, with fresh parameter files
-model-records: MODEL_JOBS = $(RECORD_JOBS)
-model-records: model $(MODEL_RECORDS)
+# the model's BER waterfall, offset, wake-up and sample phase records into doc/model_records.rst, on the committed parameter files
+model-records: $(MODEL_RECORDS)
 	$(PYTHON) records/model_records.py -j $(RECORD_JOBS) records/model_records.toml $(RECORD_RUNS)/model \
 		doc/model_records.csv doc/model_records.rst
 

@@ -15,7 +15,6 @@ from pathlib import Path
 from run_logs import RecordError
 
 CODE = 0b10111000110101
-FLIPPED = CODE ^ (1 << 3)
 BITS = 14
 LEVEL = 1e-3
 BENCH = "records/model_records_tb.sv"
@@ -27,15 +26,18 @@ PRINTED = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 MARGIN = re.compile(r"^margin ([01]) (\d+) ([01]) (\S+)$")
 FAILURE = re.compile(r"^(FATAL|ERROR)\b|\berror:", re.IGNORECASE)
 
+FLIP_KINDS = {3: "an isolated zero", 10: "a one inside the 111 run"}
+
 CASES = {
     "code": "the code",
-    "flipped": "the code with bit 3 inverted",
+    "offset_low": "the code with the offset at -3 sigma",
+    "offset_high": "the code with the offset at +3 sigma",
     "silence": "silence",
     "phase_near": "the code near the sensitivity",
     "phase_strong": "the code at a strong power",
 }
 
-CSV_FIELDS = ["corner", "case", "power_dbm", "shift_ns", "trials", "seed", "irq",
+CSV_FIELDS = ["corner", "case", "power_dbm", "offset_mv", "shift_ns", "trials", "seed", "irq",
               "first_offset_ns", "first_decisions", "first_errors", "first_predicted_ber",
               "second_offset_ns", "second_decisions", "second_errors", "second_predicted_ber",
               "min_one_margin_mv", "status"]
@@ -51,10 +53,12 @@ class Run:
     seed: int
     sent: int
     vdd: float
+    offset_mv: float = 0.0
 
     def name(self):
         power = "none" if self.power_dbm is None else f"{self.power_dbm:+.1f}dBm"
-        return f"{self.case}_{power}_{self.shift_ns:g}ns"
+        offset = f"_{self.offset_mv:+.2f}mV" if self.offset_mv else ""
+        return f"{self.case}_{power}{offset}_{self.shift_ns:g}ns"
 
 
 def load_toml(path):
@@ -82,20 +86,26 @@ def plan_runs(plan, supplies):
     """Every run of the records, in order, each with its own seed."""
     runs = []
 
-    def add(corner, case, power, shift, trials, sent):
+    def add(corner, case, power, shift, trials, sent, offset_mv=0.0):
         if corner["name"] not in supplies:
             raise RecordError(f"corner {corner['name']} is not in {plan['config']}")
         runs.append(Run(corner["name"], case, power, float(shift), int(trials),
-                        plan["first_seed"] + len(runs), sent, supplies[corner["name"]]))
+                        plan["first_seed"] + len(runs), sent, supplies[corner["name"]], float(offset_mv)))
 
     for corner in plan["corner"]:
         estimate = corner["sensitivity_dbm"]
-        for case, sent in (("code", CODE), ("flipped", FLIPPED)):
-            table = plan[case]
+        flips = [(f"flipped_{index}", CODE ^ (1 << index)) for index in plan["flipped"]["bits"]]
+        for case, sent in [("code", CODE), *flips]:
+            table = plan["code" if case == "code" else "flipped"]
             for offset in table["offsets_db"]:
                 add(corner, case, round(estimate + offset, 2), 0, table["trials"], sent)
             for power in table["strong_dbm"]:
                 add(corner, case, power, 0, table["strong_trials"], sent)
+        shifted = plan["offset"]
+        for case, sign in (("offset_low", -1), ("offset_high", 1)):
+            for offset in shifted[f"{case.split('_')[1]}_offsets_db"]:
+                add(corner, case, round(estimate + offset, 2), 0, shifted["trials"], CODE,
+                    sign * shifted["sigmas"] * shifted["sigma_mv"])
         add(corner, "silence", None, 0, plan["silence"]["trials"], 0)
         phase = plan["phase"]
         for shift in phase["shifts_ns"]:
@@ -205,7 +215,7 @@ def simulate(run, image, parameters, out):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["vvp", "-n", str(image), f"+model_params={parameters}", f"+vdd={run.vdd}",
                f"+trials={run.trials}", f"+seed={run.seed}", f"+sent={run.sent}", f"+code={CODE}",
-               f"+shift_ns={run.shift_ns:g}"]
+               f"+shift_ns={run.shift_ns:g}", f"+offset_mv={run.offset_mv:g}"]
     if run.power_dbm is not None:
         command.append(f"+power_dbm={run.power_dbm}")
     done = subprocess.run(command, capture_output=True, text=True)
@@ -213,6 +223,7 @@ def simulate(run, image, parameters, out):
     (folder / f"{run.name()}.log").write_text(" ".join(command) + "\n" + text)
 
     row = {"corner": run.corner, "case": run.case, "shift_ns": f"{run.shift_ns:g}", "trials": run.trials,
+           "offset_mv": f"{run.offset_mv:g}",
            "seed": run.seed, "power_dbm": "" if run.power_dbm is None else f"{run.power_dbm:.2f}"}
     try:
         if done.returncode != 0:
@@ -300,10 +311,10 @@ def write_csv(path, rows, header_lines):
             writer.writerow({field: row.get(field, "") for field in CSV_FIELDS})
 
 
-def waterfall_points(rows, corner, column):
+def waterfall_points(rows, corner, column, case="code"):
     points = []
     for row in rows:
-        if row["corner"] == corner and row["case"] == "code" and not failed(row):
+        if row["corner"] == corner and row["case"] == case and not failed(row):
             if column == "counted":
                 points.append((float(row["power_dbm"]), row["second_errors"] / row["second_decisions"]))
             else:
@@ -336,8 +347,10 @@ def write_rst(path, plan, rows, levels, state):
         "(``model/javrik_afe_model.sv``) with the correlator (``rtl/javrik_logic.sv``) in Icarus, "
         "through the testbench ``records/model_records_tb.sv``, many times at each power and corner. "
         f"They were generated by ``make model-records`` on commit {state}. "
-        "The model's parameters at each corner are the files written in the same make run by ``make model`` "
-        f"(``signoff sim signoff/javrik.toml model``), which simulates {views}. "
+        "The model's parameters at each corner are the fitted files committed beside it "
+        "(``model/javrik_afe_model_CORNER.txt``), made by ``make model-params`` "
+        f"(``signoff sim signoff/javrik.toml model``), which simulates {views}. The first line of each "
+        "file names the commit of its run. "
         "Every figure in the tables comes from the model, except the transistor estimates, which are the "
         f"sensitivity from {plan['estimate_source']}.\n")
     out.append(
@@ -345,7 +358,8 @@ def write_rst(path, plan, rows, levels, state):
         "(CODE ``10111000110101``, CODE[13] first) starts 20.84 us later at 200 kb/s, with every bit "
         "edge 0.3 us ahead of a rising edge of the 400 kHz clock, as in the wake benches. The carrier is "
         "keyed with instant edges, where the wake benches ramp it in 50 ns. The model decides on each "
-        "rising edge, and D is read 0.2 us later and compared with the bit sent. Each bit holds two "
+        "rising edge and holds D unknown for the comparator delay in its file, and D is read 0.2 us "
+        "later and compared with the bit sent. Each bit holds two "
         "decisions, the first 0.3 us and the second 2.8 us into the bit. The second is the late sample, "
         "whose errors give the BER. IRQ is read 5 us after the last bit. Every run has its own seed for "
         "the model's Gaussian decision noise, and a first trial that is not counted.\n")
@@ -402,20 +416,44 @@ def write_rst(path, plan, rows, levels, state):
                       f"{float(row['second_predicted_ber']):.2e}", f"{row['min_one_margin_mv']} mV"])
     out.append(list_table(header, table))
 
+    shifted = plan["offset"]
+    step = shifted["sigmas"] * shifted["sigma_mv"]
+    out.append("Comparator offset\n-----------------\n")
+    out.append(
+        f"The code is sent {shifted['trials']} times at each power with the model's offset at "
+        f"-{step:.2f} mV and +{step:.2f} mV, {shifted['sigmas']:g} sigma of the offset from "
+        f"{shifted['source']}, at every corner. A positive offset raises the trip point, so the "
+        "model needs more power. The nominal rows are those of the BER waterfall, with zero offset.\n")
+    header = ["Corner", "Offset", "BER 1e-3, counted", "BER 1e-3, predicted", "Against zero offset, predicted"]
+    table = []
+    for corner in corners:
+        _, nominal = crossing_text(waterfall_points(rows, corner, "predicted"))
+        for case, sign in (("offset_low", -1), ("offset_high", 1)):
+            counted, _ = crossing_text(waterfall_points(rows, corner, "counted", case))
+            predicted, value = crossing_text(waterfall_points(rows, corner, "predicted", case))
+            moved = "" if value is None or nominal is None else f"{value - nominal:+.2f} dB"
+            table.append([corner, f"{sign * step:+.2f} mV", counted, predicted, moved])
+    out.append(list_table(header, table))
+
+    flips = [f"flipped_{index}" for index in plan["flipped"]["bits"]]
     out.append("Wake-up probability\n-------------------\n")
     out.append(
-        "IRQ is counted over the trials of the code, of the code with bit 3 (an isolated zero) inverted, "
-        "and of silence, with CODE set to the code. The code's trials are those of the BER waterfall.\n")
-    header = ["Corner", "Power", "Code: IRQ / trials", "Seed", "Bit 3 inverted: IRQ / trials", "Seed"]
+        "IRQ is counted over the trials of the code, of the code with one bit inverted, and of silence, "
+        "with CODE set to the code. Each inverted case is named by the CODE index flipped: "
+        + join_words([flip_name(case) for case in flips]) + ". The code's trials are those of the BER "
+        "waterfall.\n")
+    header = ["Corner", "Power", "Code: IRQ / trials", "Seed"]
+    for case in flips:
+        header += [f"CODE[{case.split('_')[1]}] inverted: IRQ / trials", "Seed"]
     table = []
     for corner in corners:
         by_power = {}
         for row in rows:
-            if row["corner"] == corner and row["case"] in ("code", "flipped"):
+            if row["corner"] == corner and row["case"] in ("code", *flips):
                 by_power.setdefault(float(row["power_dbm"]), {})[row["case"]] = row
         for power in sorted(by_power):
             cells = [corner, power_text(power)]
-            for case in ("code", "flipped"):
+            for case in ("code", *flips):
                 row = by_power[power].get(case)
                 if row is None:
                     cells += ["no run", ""]
@@ -469,15 +507,21 @@ def write_rst(path, plan, rows, levels, state):
     misses = record_misses(rows, plan)
     if misses:
         out.append("The runs below did not run, or miss a row that the whole receiver holds on transistors "
-                   "(IRQ on the code at -30 dBm without a late decision error, no IRQ with bit 3 inverted, "
+                   "(IRQ on the code at -30 dBm without a late decision error, no IRQ with one bit inverted, "
                    "no IRQ without input). They are kept as recorded.\n")
         out.extend(f"- {miss}\n" for miss in misses)
         out.append("")
     else:
         out.append("Every run ran. At -30 dBm the code woke the logic in every trial at every shift with no "
-                   "late decision error, the code with bit 3 inverted never woke it, and silence never "
+                   "late decision error, the code with one bit inverted never woke it, and silence never "
                    "woke it.\n")
     Path(path).write_text("\n".join(out))
+
+
+def flip_name(case):
+    index = int(case.split("_")[1])
+    kind = FLIP_KINDS.get(index)
+    return f"CODE[{index}]" + (f" ({kind})" if kind else "")
 
 
 def record_misses(rows, plan):
@@ -485,7 +529,8 @@ def record_misses(rows, plan):
     strong = plan["phase"]["strong_dbm"]
     misses = []
     for row in rows:
-        where = f"{row['corner']}, {CASES[row['case']]}, {power_text(row['power_dbm'])}, shift {row['shift_ns']} ns"
+        case = CASES.get(row["case"]) or f"the code with {flip_name(row['case'])} inverted"
+        where = f"{row['corner']}, {case}, {power_text(row['power_dbm'])}, shift {row['shift_ns']} ns"
         if failed(row):
             misses.append(f"{where}: {row['status']}")
             continue
@@ -495,7 +540,7 @@ def record_misses(rows, plan):
                 misses.append(f"{where}: IRQ in {row['irq']} of {row['trials']} trials")
             if row["second_errors"]:
                 misses.append(f"{where}: {row['second_errors']} late decision errors")
-        if row["case"] == "flipped" and at_strong and row["irq"]:
+        if row["case"].startswith("flipped_") and at_strong and row["irq"]:
             misses.append(f"{where}: IRQ in {row['irq']} of {row['trials']} trials")
         if row["case"] == "silence" and row["irq"]:
             misses.append(f"{where}: IRQ in {row['irq']} of {row['trials']} trials")

@@ -112,6 +112,7 @@ module model_records_tb;
 
   initial begin
     int seed_value, value;
+    real offset_mv;
     if (!$value$plusargs("trials=%d", trials) || !$value$plusargs("seed=%d", seed_value) ||
         !$value$plusargs("vdd=%f", vdda))
       $fatal(1, "the records bench needs +trials, +seed and +vdd");
@@ -122,9 +123,10 @@ module model_records_tb;
     if (trials < 1) $fatal(1, "trials must be 1 or more");
     if (shift < 0.0 || shift > PERIOD) $fatal(1, "shift %0.1f ns lies outside one clock period", shift);
 
-    // the model seeds its generator at time zero, so the bench replaces the seed before the first edge
+    // the model seeds its generator and reads its offset at time zero, so the bench replaces both before the first edge
     #(1.0);
     afe.seed = seed_value;
+    if ($value$plusargs("offset_mv=%f", offset_mv)) afe.offset = offset_mv * 1.0e-3;
 
     // The first trial starts from the model's reset state and is not counted. Every
     // later one starts from the end of a trial, so all counted trials are alike.

@@ -111,15 +111,21 @@ def test_plan_gives_each_run_its_own_seed():
         "first_seed": 7,
         "corner": [{"name": "tt", "sensitivity_dbm": -47.6}, {"name": "fast_hot", "sensitivity_dbm": -43.6}],
         "code": {"offsets_db": [-0.1, 0.0], "trials": 5, "strong_dbm": [-30.0], "strong_trials": 2},
-        "flipped": {"offsets_db": [0.0], "trials": 3, "strong_dbm": [], "strong_trials": 2},
+        "flipped": {"bits": [3, 10], "offsets_db": [0.0], "trials": 3, "strong_dbm": [], "strong_trials": 2},
+        "offset": {"sigma_mv": 1.0, "sigmas": 3.0, "trials": 2, "low_offsets_db": [-1.0],
+                   "high_offsets_db": [0.5, 1.0]},
         "silence": {"trials": 4},
         "phase": {"shifts_ns": [0, 1250], "near_trials": 2, "strong_dbm": -30.0, "strong_trials": 1},
     }
     runs = model_records.plan_runs(plan, {"tt": 1.2, "fast_hot": 1.32})
-    assert len(runs) == 2 * (3 + 1 + 1 + 4)
+    assert len(runs) == 2 * (3 + 1 + 1 + 3 + 1 + 4)
     assert [run.seed for run in runs] == list(range(7, 7 + len(runs)))
     assert runs[0].power_dbm == pytest.approx(-47.7) and runs[0].sent == model_records.CODE
-    assert runs[3].case == "flipped" and runs[3].sent == model_records.CODE ^ 8
+    assert runs[3].case == "flipped_3" and runs[3].sent == model_records.CODE ^ 8
+    assert runs[4].case == "flipped_10" and runs[4].sent == model_records.CODE ^ 1024
+    assert runs[5].case == "offset_low" and runs[5].offset_mv == -3.0 and runs[5].power_dbm == pytest.approx(-48.6)
+    assert [run.offset_mv for run in runs[6:8]] == [3.0, 3.0] and runs[3].offset_mv == 0.0
+    assert len({run.name() for run in runs if run.corner == "tt"}) == len(runs) // 2
     assert runs[-1].vdd == 1.32 and runs[-1].shift_ns == 1250.0
 
     with pytest.raises(RecordError):
