@@ -185,22 +185,33 @@ envelope is the mean drain current of M_ED over one carrier cycle from
 tabulated I_D(V_G, V_D) on R_L's load line, followed by tau_E, the averager's
 tau_A with its precharge, the threshold V_TH and a seeded Gaussian noise of
 sigma at each decision. Its parameters come from block runs at each corner in
-the ``model`` bench, and its swing at -30 dBm is compared with a transient of
-the transistors that feeds no parameter (row ``model_swing``). The model's
-offset stays at zero, because the nominal runs that fit it hold no mismatch.
-The offset sigma over mismatch is the ``offset`` row.
+the ``model`` bench and are committed as ``model/javrik_afe_model_CORNER.txt``
+(``make model-params``). Its swing is compared with transients of the
+transistors that feed no parameter, at -30 dBm (row ``model_swing``) and at
+3 dB above each corner's sensitivity estimate (row ``model_swing_near``). D
+follows the comparator's delay after each rising CLK edge, measured at each
+corner, and no decision is taken without the reference current at IBIAS.
+The model's offset is zero in its files, because the nominal runs that fit
+it hold no mismatch. The offset sigma over mismatch is the ``offset`` row,
+and the records sweep the model's offset to plus and minus 3 sigma of it.
 
-The BER waterfall, the wake-up probability and the sample phase of the code
-run on the model with the logic in Icarus (``make model-records``, results in
-``doc/model_records.rst`` with their counts and seeds, model parameters from
-the extracted core with the schematic bias block on commit a09e53f). The
-model's BER 1e-3 point lies 0.10 dB (tt), 0.05 dB (slow_cold) and 0.03 dB
-(fast_hot) above the transistor estimate of the CI run of commit 991f616, and
-the waterfall falls from 1e-1 to 1e-4 within about 1 dB. The code woke the
-logic in every trial at 0.2 dB above the estimate and higher, silence never
-did in 1000 trials a corner, and the code with bit 3 inverted never did at
--40 and -30 dBm. Near and below the sensitivity the noise can make that code
-match, in up to 19 of 200 trials (slow_cold, -52.1 dBm).
+The BER waterfall, the offset sweep, the wake-up probability and the sample
+phase of the code run on the model with the logic in Icarus
+(``make model-records``, results in ``doc/model_records.rst`` with their
+counts and seeds, on the committed parameter files of commit 4c1dd71, fitted
+on the extracted core with the schematic bias block, records run on commit
+5b1227a). The model's BER 1e-3 point lies 0.10 dB (tt), 0.07 dB (slow_cold)
+and 0.02 dB (fast_hot) above the transistor estimate of the CI run of commit
+991f616, and the waterfall falls from 1e-1 to 1e-4 within about 1 dB. An
+offset of -3.21 mV and +3.21 mV (3 sigma of 1.07 mV) moves the predicted BER
+1e-3 point by -1.09 dB and +0.87 dB at tt, -1.34 dB and +1.02 dB at
+slow_cold, and -0.96 dB and +0.79 dB at fast_hot. The code woke the logic in
+every trial at 0.3 dB above the estimate and higher, silence never did in
+1000 trials a corner, and the code with CODE[3] (an isolated zero) or
+CODE[10] (a one inside the 111 run) inverted never did at -40 and -30 dBm.
+Near and below the sensitivity the noise can make the code with CODE[3]
+inverted match, in up to 17 of 200 trials (slow_cold, -52.1 dBm). The code
+with CODE[10] inverted, the case of the transistor bench, never woke it.
 
 .. image:: ber_waterfall.png
    :alt: BER against input power on the model
@@ -225,7 +236,7 @@ Departures from the specification
   merging parallel fingers and series resistor segments and dropping
   floating metal's attofarad coupling. Each drawn block's own configuration
   simulates Magic's netlist as extracted.
-- The model's offset is zero, as above.
+- The model's offset is zero in its parameter files, as above.
 
 Rows not met
 ------------

@@ -300,16 +300,24 @@ carrier is where the load line of R_L meets M_ED's drain current averaged
 over one carrier cycle (64 angles) at VE, found by bisection, and the
 envelope swing is the silence level less that level. VE follows it with
 tau_E, or with tau_pre while PRE_A is high, and VBASE follows VE with tau_A.
-PD pulls VE to VSS and PRE_G removes the carrier. On each rising CLK edge D
-is set when VBASE - VE, plus a Gaussian sample of sigma from the seeded
-generator, exceeds V_TH plus the offset.
+PD pulls VE to VSS and PRE_G removes the carrier. On each rising CLK edge the
+decision is one when VBASE - VE, plus a Gaussian sample of sigma from the
+seeded generator, exceeds V_TH plus the offset. D is unknown (X) from the
+edge until the comparator's delay has passed and then carries the decision,
+so a flop that samples D on the rising edge reads X. IBIAS is the current in
+amperes that the pin sinks from its reference (100 nA). Below 50 nA, which
+includes an undriven port, the model takes no decisions and D stays 0.
 
 The parameter file holds one ``name value`` line a parameter and the table
-of M_ED as ``drain VD`` lines, each followed by its ``id VG ID`` lines. Its
-path is the parameter PARAMS or the plusarg ``+model_params=``. ``id`` lines
-before any ``drain`` line are taken as the saturated device, with the drain
-current falling linearly to zero below ``ve_floor``. Without a file the
-model uses the exponential law at its tt defaults.
+of M_ED as ``drain VD`` lines, each followed by its ``id VG ID`` lines. Lines
+that start with ``#`` are comments. Its path is the parameter PARAMS or the
+plusarg ``+model_params=``. ``id`` lines before any ``drain`` line are taken
+as the saturated device, with the drain current falling linearly to zero
+below 50 mV. The model stops with ``$fatal`` without a file, and when the
+file misses a parameter or the table. The fitted files of the three corners
+are committed as ``model/javrik_afe_model_CORNER.txt`` and are remade by
+``make model-params``, whose first line names the commit, the command and
+the views of its run.
 
 .. list-table::
    :header-rows: 1
@@ -346,17 +354,33 @@ model uses the exponential law at its tt defaults.
      - noise of VBASE - VE at each decision
      - ``.noise`` of the front end at the operating point, with the preamp's
        own noise referred to its input at its trip point
+   * - ``delay``
+     - comparator delay from the rising CLK edge to D
+     - longest of six alternating decisions of the comparator alone at
+       INP - INN of +10 mV and -10 mV behind 3.9 Mohm and 20 fF, D loaded
+       with 10 fF (``benches/model_delay.cir``)
+   * - ``offset``
+     - comparator offset added to V_TH
+     - written as zero
 
-The bench writes no ``offset``, which stays at zero, because the clocked
-trip of a nominal run holds the systematic offset and no mismatch. The
+The bench writes an ``offset`` of zero, because the clocked trip of a
+nominal run holds the systematic offset and no mismatch. The model's records
+sweep it to plus and minus 3 sigma of the ``offset`` row. The
 ``model`` bench writes ``javrik_afe_model.CORNER.params``
 into its run folder, runs the model in Icarus through a 2.5 us burst at
 -30 dBm (``benches/model_burst.sv``), and compares the fall of VE with the
 same burst through the front end in transistors (trapezoidal integration at
 trtol 7, VE as its mean over 40 carrier periods). That transient feeds no
-parameter. The table gives the runs of ``signoff sim signoff/javrik.toml
-model --corner CORNER`` (extracted detector, averager, preamp and
-comparator, schematic bias), each about 2.8 CPU minutes.
+parameter. A second burst at 3 dB above each corner's sensitivity estimate
+(-44.6 dBm tt, -48.7 dBm slow_cold, -40.6 dBm fast_hot) compares the swing
+where it is a few tens of millivolts and far from the clipping at VE's
+silence level, which caps the -30 dBm comparison (row ``model_swing_near``).
+Each level is the trapezoidal mean of VE's trace over its window, and a
+window outside the run stops the bench. The table gives the runs of
+``make model-params`` on commit 4c1dd71 (``signoff sim signoff/javrik.toml
+model``, extracted detector, averager, preamp and comparator, schematic
+bias). Each took about 2.8 CPU minutes before the second burst and the delay
+deck were added, and the new cost was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +401,30 @@ comparator, schematic bias), each about 2.8 CPU minutes.
      - 0.86 dB
      - 0.12 dB
      - 0.97 dB
+   * - power 3 dB above the sensitivity estimate
+     - -44.6 dBm
+     - -48.7 dBm
+     - -40.6 dBm
+   * - swing there, transistors
+     - 37.70 mV
+     - 28.79 mV
+     - 48.07 mV
+   * - swing there, model
+     - 36.91 mV
+     - 28.21 mV
+     - 48.09 mV
+   * - near_swing_error_db (row model_swing_near, 1 dB)
+     - 0.18 dB
+     - 0.18 dB
+     - 0.00 dB
+   * - VE's fall in the burst's last 1 us, share of the swing there
+     - 0.65 %
+     - 1.12 %
+     - 0.42 %
+   * - comparator delay
+     - 9.47 ns
+     - 17.51 ns
+     - 6.55 ns
    * - VE at silence
      - 0.908 V
      - 0.708 V
@@ -458,6 +506,29 @@ logic bench's power near the sensitivity had been set for the first model's
 defaults (gain 10, sigma 0.4 mV) and read 31 sigma once the defaults became
 the fitted tt figures. It was moved to -48.9 dBm, where the code's smallest
 late margin is 3.17 sigma, as the case states.
+
+Logic bench on the fitted model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the model's decision set on the rising edge with no delay, a logic that
+sampled D on that edge passed the logic's bench, because Icarus happened to
+run the logic's flop before the model. The model now holds D unknown for
+the comparator's delay, and the bench clocks the logic 1 ns after the model,
+inside that delay, so such a sampler shifts X into the correlator and misses
+every code (planted fault ``logic_rising_edge_sample``). A code register
+that loads only while PRE_G is high also passed, because no case changed the
+pins between the fifth and the sixth falling edge. The case
+``code_changed_before_sixth_edge`` does (planted fault
+``logic_code_capture_pre_g``).
+
+On the fitted tt file the power near the sensitivity moved to -47.5 dBm, the
+model's counted BER 1e-3 point in its records. There the cases with one bit
+inverted can wake the logic through the noise. Before the new case was
+added, ``near_flip_bit_1`` did so with the bench's seed, and over seeds 17 to
+28 two of the twelve runs missed one near case (seed 17 flip of CODE[1],
+seed 26 the code in the even phase). The new case draws noise ahead of the
+near cases, so seed 17 now passes them. The model's records count the same
+risk over 200 trials a power.
 
 Benches and simulation
 ----------------------

@@ -196,3 +196,18 @@ part that is not built yet is marked as not yet covered.
      - minor
      - The run power lies near each corner's crossing (finding 22).
      - ``doc/sens_scaling.rst``.
+   * - 27
+     - The model's agreement row compares swings at -30 dBm, where VE falls almost to VSS in both views, so the swing is capped by VE's silence level, to which R_L is fitted, and a model with its gain doubled still met it at slow_cold.
+     - serious
+     - The specification's row stays, and a row of the project's own compares the model's swing with a burst of the extracted front end 3 dB above each corner's sensitivity estimate, which feeds no parameter, within 1 dB.
+     - Row ``model_swing_near`` at every corner.
+   * - 28
+     - The model as delivered was not the fitted model. Without a parameter file it ran built-in defaults with an exponential law, the fitted files existed only under build/, and the logic's bench ran on the defaults.
+     - serious
+     - The three fitted parameter files are committed beside the model, each naming its generator and run on its first line, ``make model-params`` remakes them, and the model stops without a file or with a parameter missing.
+     - The logic's bench and the model's records on the committed files, and the model's tests.
+   * - 31
+     - The transistor bench with a bit inverted flips CODE[10], a one inside the 111 run, while the model's records flipped CODE[3], an isolated zero. The model's records held no offset, the model ignored IBIAS, and it set D on the rising edge with no delay, so a logic that samples D on the rising edge passed the logic's bench.
+     - moderate
+     - The records name each inverted case by the CODE index flipped and run both, and sweep the offset to plus and minus 3 sigma. The model takes no decision without the reference current and holds D unknown for the comparator delay measured at each corner, and the logic's clock lags the model's by 1 ns in its bench.
+     - The planted faults ``logic_rising_edge_sample`` and ``logic_code_capture_pre_g`` against row ``logic_bench``, and ``doc/model_records.rst``.

@@ -84,7 +84,7 @@ them under tt). Every row with its source is also in `doc/datasheet.rst`.
 |---|---|---|---|---|
 | IRQ on the code at -30 dBm, tt | IRQ = 1 | 1 |  |  |
 | IRQ on the code at -30 dBm | IRQ = 1 | 1 | 1 | 1 |
-| no IRQ on the code with bit 3 inverted | IRQ = 0 | 0 | 0 | 0 |
+| no IRQ on the code with CODE[10] inverted | IRQ = 0 | 0 | 0 | 0 |
 | no IRQ without input | IRQ = 0 | 0 | 0 | 0 |
 | BER 1e-3 sensitivity (estimate) | -36 dBm or better | -47.6 dBm | -51.7 dBm | -43.6 dBm |
 | sensitivity, stretch | -42 dBm or better | -47.6 dBm | -51.7 dBm | -43.6 dBm |
@@ -238,7 +238,8 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | `make signoff` | runs `signoff run signoff/javrik.toml` whole |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
-| `make model-records` | fits the model's parameters (`make model`), then runs the model's BER waterfall, wake-up probability and sample phase records into `doc/model_records.rst` and `doc/model_records.csv` (about 17 minutes on two cores) |
+| `make model-params` | runs `make model` and copies the fitted parameter files of the three corners to `model/javrik_afe_model_CORNER.txt` |
+| `make model-records` | runs the model's BER waterfall, offset, wake-up probability and sample phase records on the committed parameter files into `doc/model_records.rst` and `doc/model_records.csv` (about 9 minutes on two cores for commit 5b1227a) |
 | `make ber-png` | draws `doc/ber_waterfall.png` from `doc/model_records.csv` |
 | `make core-png` | draws `doc/javrik_core.png` from the layout |
 | `make flow` | places and routes the logic with the stock OpenROAD flow into `build/flow/` and prints its routing and slack figures |
@@ -256,7 +257,7 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | `layout/` | the KLayout script of the drawn blocks, its picture script and the netlist reduction |
 | `rtl/` | the correlator and sequencer, `javrik_logic.sv` |
 | `flow/` | the OpenROAD flow's design configuration, SDC and track settings, the flow script and its picture script |
-| `model/` | the real-number model of the analog front end, `javrik_afe_model.sv` |
+| `model/` | the real-number model of the analog front end, `javrik_afe_model.sv`, and its fitted parameter files of the three corners |
 | `benches/` | the ngspice decks and the measurement scripts |
 | `signoff/` | the whole receiver's configuration with the locked limits, one configuration a drawn block, and the list of open items |
 | `records/` | the configurations, scripts and testbenches of the runs outside CI, among them the model's records testbench `model_records_tb.sv` |
