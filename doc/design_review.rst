@@ -202,15 +202,15 @@ and one clean-clone CI run.
      - The run power lies near each corner's crossing (finding 22).
      - ``doc/sens_scaling.rst``.
    * - 27
-     - The model's agreement row compares swings at -30 dBm, where VE falls almost to VSS in both views, so a model with its gain doubled still met it at slow_cold while its BER 1e-3 point moved about 6 dB.
+     - The model's agreement row compares swings at -30 dBm, where VE falls almost to VSS in both views, so the swing is capped by VE's silence level, to which R_L is fitted, and a model with its gain doubled still met it at slow_cold.
      - serious
-     - The specification's row stays, and a row of the project's own compares the model's swing with a burst of the extracted front end near each corner's sensitivity (the corner's estimate plus 3 dB, a constant of the bench), which feeds no parameter, within 1 dB.
-     - ``model`` at every corner, row ``model_swing_near_sensitivity``.
+     - The specification's row stays, and a row of the project's own compares the model's swing with a burst of the extracted front end 3 dB above each corner's sensitivity estimate, which feeds no parameter, within 1 dB.
+     - Row ``model_swing_near`` at every corner.
    * - 28
-     - The model as delivered ran its built-in defaults without a parameter file (1.76 dB over the transistors at -30 dBm at tt), and the logic's bench ran on them.
+     - The model as delivered was not the fitted model. Without a parameter file it ran built-in defaults with an exponential law, the fitted files existed only under build/, and the logic's bench ran on the defaults.
      - serious
-     - The three fitted parameter files are committed beside the model as generated files, the model stops without one, and the logic's bench and the records run on the fitted tt file.
-     - ``logic`` and ``make model-records`` on the committed tt file.
+     - The three fitted parameter files are committed beside the model, each naming its generator and run on its first line, ``make model-params`` remakes them, and the model stops without a file or with a parameter missing.
+     - The logic's bench and the model's records on the committed files, and the model's tests.
    * - 29
      - ``wakeup`` applied no input, so a comparator stuck at zero or a detector without gain still read 16.15 us.
      - serious
@@ -260,7 +260,7 @@ and one clean-clone CI run.
      - The model ignored IBIAS and changed D at the rising edge with no delay, so a logic that samples D on the rising edge passed its bench.
      - moderate
      - The model gives no decisions without the reference current and delays D by the comparator's measured delay.
-     - The logic's self-checking bench and its planted rising-edge fault.
+     - The logic's self-checking bench, with the logic's clock 1 ns behind the model's, and the planted faults ``logic_rising_edge_sample`` and ``logic_code_capture_pre_g`` against row ``logic_bench``. A logic that starts sampling one edge early, while PRE_A is still high, is not caught: that extra decision reads zero and leaves the register before any match.
    * - L2
      - The model's records held no offset.
      - minor
