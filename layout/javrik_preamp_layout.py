@@ -265,7 +265,6 @@ def draw(layout):
     pd_bottom = (pd_x, TAIL_Y + 1.155)
     via1(top, *pd_bottom)
     rect(top, "Metal2", pd_bottom[0] - PAD / 2, pd_bottom[1] - PAD / 2, pd_top[0] + PAD / 2, pd_bottom[1] + PAD / 2)
-    rect(top, "Metal3", pd_top[0] - 0.15, pd_bottom[1] - 0.15, pd_top[0] + 0.15, pd_top[1] + 0.15)
     via2(top, pd_top[0], pd_bottom[1])
     end_tap = clamp_left + clamp_width + 0.8
     ptap(top, layout, end_tap, TAIL_Y)
@@ -273,6 +272,13 @@ def draw(layout):
 
     # buses
     right = max(pair_right + 1.8, mirror_right, end_tap + 1.0) + 0.6
+
+    # PD strap from the header down to the clamp on Metal3, round the right end of the pair
+    # row and past the buses' ends, so that it crosses no pair unit and no bus
+    pd_column = right + 0.6
+    rect(top, "Metal3", pd_top[0] - 0.15, pd_top[1] - 0.15, pd_column + 0.15, pd_top[1] + 0.15)
+    rect(top, "Metal3", pd_column - 0.15, pd_bottom[1] - 0.15, pd_column + 0.15, pd_top[1] + 0.15)
+    rect(top, "Metal3", pd_top[0] - 0.15, pd_bottom[1] - 0.15, pd_column + 0.15, pd_bottom[1] + 0.15)
     bus(top, "VDDA", mirror_left, mirror_right)
     bus(top, "TOP", m3_left, header_left + 1.2)
     bus(top, "OUTN", pair_left, right)
@@ -293,5 +299,5 @@ def draw(layout):
     kit.pin(top, "Metal2", "VDDA", mirror_right - 0.6, y - width / 2, mirror_right, y + width / 2)
     y, width = BUSES["VSS"]
     kit.pin(top, "Metal2", "VSS", right - 0.6, y - width / 2, right, y + width / 2)
-    kit.pin(top, "Metal3", "PD", pd_top[0] - 0.15, 0.0, pd_top[0] + 0.15, 0.6)
+    kit.pin(top, "Metal3", "PD", pd_column - 0.15, 0.0, pd_column + 0.15, 0.6)
     return top
