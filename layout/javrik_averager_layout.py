@@ -17,6 +17,11 @@ PREB_RAIL = (-6.4, -6.0)
 VSS_RAIL = (-7.6, -6.9)
 LEFT = -3.0
 
+# ground ties round R_A, 0.8 um wide and 0.6 um clear of the resistor bodies' implants
+TIE = 0.8
+TIE_GAP = 0.6
+TIE_JOINT = 0.4
+
 # C_A origin, beside the last section
 CAP_X = 177.0
 CAP_Y = 1.0
@@ -82,6 +87,30 @@ def inverter(top, pmos, nmos, tap, substrate, x):
     kit.via1(top, x - 1.61, sum(VSS_RAIL) / 2)
 
 
+def ground_ties(top, layout, bodies, vss_y, vbase_right):
+    """Ties on VSS along R_A's left end, its top edge and its right end beside VBASE, each leg
+    down to the VSS rail, and one under the VBASE run between R_A and C_A."""
+    left = bodies.left - TIE_GAP - TIE
+    right = bodies.right + TIE_GAP
+    top_y = bodies.top + TIE_GAP
+    bottom = VSS_RAIL[0]
+    height = top_y - TIE_JOINT - bottom
+    side = kit.device(layout, "ptap1", w=f"{TIE}u", l=f"{height:.2f}u")
+    edge = kit.device(layout, "ptap1", w=f"{right + TIE - left:.2f}u", l=f"{TIE}u")
+    kit.place(top, edge, left, top_y)
+    for x in (left, right):
+        kit.place(top, side, x, bottom)
+        kit.box(top, "Metal1", x + 0.08, top_y - TIE_JOINT - 0.4, x + TIE - 0.08, top_y + 0.4)
+        kit.via1(top, x + TIE / 2, vss_y)
+
+    # under the VBASE run, from the right leg to C_A's stack
+    under_y = VBASE_Y - 1.2
+    under_left = right + TIE + TIE_JOINT
+    under = kit.device(layout, "ptap1", w=f"{vbase_right - under_left:.2f}u", l="0.6u")
+    kit.place(top, under, under_left, under_y - 0.3)
+    kit.box(top, "Metal1", right + 0.4, under_y - 0.2, under_left + 0.4, under_y + 0.2)
+
+
 def draw(layout):
     top = layout.create_cell("javrik_averager")
 
@@ -103,6 +132,7 @@ def draw(layout):
     # precharged. The sections continue the segment pitch, so the array is uniform.
     for index in range(SECTIONS):
         kit.place(top, section, index * SEGMENTS * PITCH, 0)
+    bodies = top.dbbox()
 
     # junctions J1 to J3
     for index in range(1, SECTIONS):
@@ -133,6 +163,8 @@ def draw(layout):
     ground_y = sum(VSS_RAIL) / 2
     kit.place(top, bottom_stack, ground_x, ground_y)
     kit.box(top, "Metal5", ground_x - 0.5, ground_y - 0.35, ground_x + 0.5, CAP_Y)
+
+    ground_ties(top, layout, bodies, sum(VSS_RAIL) / 2, stack_x - 1.2)
 
     # PRE_A inverter under C_A
     inverter_x = CAP_X + 5.0

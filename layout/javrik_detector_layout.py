@@ -23,9 +23,15 @@ COUPLING = (1.0, DETECTOR_Y - 22.0, 20.0)
 FILTER = (1.0, DETECTOR_Y + 4.5, 18.26)
 
 # gate bias, two straight 23.1 um segments with both heads at the top
-BIAS_X = 23.8
+# It stands 2.4 um right of Cc, so that a ground tie fits between them.
+BIAS_X = 25.6
 BIAS_Y = DETECTOR_Y - 1.4
-SWITCH_X = 24.6
+SWITCH_X = 26.4
+
+# ground ties round the gate bias, 0.8 um wide, left and right edges and bottom in um
+TIE = 0.8
+BIAS_TIES = (22.5, 26.3, -2.0)
+BIAS_TIES_TOP = 21.0
 
 # load, four straight 13.875 um segments with both heads at the bottom
 LOAD_X = 21.0
@@ -67,10 +73,11 @@ def detector(top, layout):
         kit.box(top, "Metal1", x - 0.13, DETECTOR_Y + 0.9, x + 0.13, bus[0] + 0.145)
         kit.via1(top, x, bus[0])
 
-    # substrate ties at both ends
-    substrate = kit.device(layout, "ptap1", w="1u", l="1u")
-    for x in (DETECTOR_X - 2.8, DETECTOR_X + DETECTOR_WIDTH + 0.8):
-        kit.place(top, substrate, x, DETECTOR_Y)
+    # substrate ties at both ends, 0.8 um from the row and as tall as the row with the gate bar
+    # and the VG strip, so that both ends of VG have a tie beside them
+    substrate = kit.device(layout, "ptap1", w="1u", l="2u")
+    for x in (DETECTOR_X - 1.8, DETECTOR_X + DETECTOR_WIDTH + 0.8):
+        kit.place(top, substrate, x, DETECTOR_Y - 1.0)
         kit.box(top, "Metal1", x + 0.37, DETECTOR_Y + 0.5, x + 0.63, VSS_BUS[0] + 0.145)
         kit.via1(top, x + 0.5, VSS_BUS[0])
 
@@ -121,6 +128,24 @@ def gate_bias(top, layout):
     kit.via1(top, SWITCH_X + 0.435, pre_g_y)
     kit.box(top, "Metal2", SWITCH_X + 0.29, pre_g_y - 0.145, RIGHT, pre_g_y + 0.145)
     kit.pin(top, "Metal2", "PRE_G", RIGHT - 0.6, pre_g_y - 0.145, RIGHT, pre_g_y + 0.145)
+
+
+def bias_ties(top, layout):
+    """Ground ties on three sides of the gate bias, joined on Metal1 to the right end's tie."""
+    left, right, bottom = BIAS_TIES
+    height = BIAS_TIES_TOP - bottom - TIE - 0.4
+    side = kit.device(layout, "ptap1", w=f"{TIE}u", l=f"{height:.2f}u")
+    base = kit.device(layout, "ptap1", w=f"{right + TIE - left:.2f}u", l=f"{TIE}u")
+    kit.place(top, base, left, bottom)
+    side_y = bottom + TIE + 0.4
+    for x in (left, right):
+        kit.place(top, side, x, side_y)
+        kit.box(top, "Metal1", x + 0.08, bottom + 0.4, x + TIE - 0.08, side_y + 0.4)
+
+    # over to the tie at the row's right end, under the PRE_G and VBED runs
+    tie_x = DETECTOR_X + DETECTOR_WIDTH + 0.8 + 0.5
+    kit.box(top, "Metal1", right + 0.08, BIAS_TIES_TOP - 0.6, tie_x + 0.3, BIAS_TIES_TOP - 0.08)
+    kit.box(top, "Metal1", tie_x - 0.3, BIAS_TIES_TOP - 0.6, tie_x + 0.3, DETECTOR_Y - 0.5)
 
 
 def filter_capacitor(top, layout):
@@ -181,6 +206,7 @@ def draw(layout):
     detector(top, layout)
     coupling(top, layout)
     gate_bias(top, layout)
+    bias_ties(top, layout)
     filter_capacitor(top, layout)
     load(top, layout)
 
