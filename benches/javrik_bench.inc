@@ -15,6 +15,11 @@ CDIODE DIODE VREF 1p
 RS SOURCE S1 50
 RLOSS S1 S2 {2*3.14159265*915e6*lmatch/17}
 LM S2 RFIN {lmatch}
-* pad and ESD, 150 fF less the 5.7 fF of Cc's bottom plate that extraction gives
-CPAD RFIN 0 144f
+* The kit's 2 kV diodes hold about 55 fF of the 150 fF pad estimate (33 fF
+* diodevss_2kv at 0 V, 22 fF diodevdd_2kv at 1.2 V reverse), and Cc's bottom
+* plate 5.7 fF after extraction, so CPAD carries the remaining 89 fF.
+VESD VESD 0 {vdd}
+XESDVDD VESD RFIN 0 diodevdd_2kv
+XESDVSS VESD RFIN 0 diodevss_2kv
+CPAD RFIN 0 89f
 .ends bench_match
