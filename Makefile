@@ -105,6 +105,15 @@ $(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) sens_scaling --corner $* -j 1 --schematic \
 		--out $(RECORD_RUNS)/sens_scaling/$* > $(RECORD_RUNS)/sens_scaling/$*.out 2>&1
 
+# the whole circuit waking on the code at -20 and -10 dBm at tt, into build/records/wake_strong (make -j2, over an hour each)
+.PHONY: wake-strong
+wake-strong: $(RECORD_RUNS)/wake_strong/m20.cpu $(RECORD_RUNS)/wake_strong/m10.cpu
+
+$(RECORD_RUNS)/wake_strong/%.cpu: $(CIRCUITS) benches/wake_strong_%.sp benches/javrik_wake.inc build/rtl/javrik_logic.vvp $(BLOCKS:%=build/reduced/%.spice)
+	mkdir -p $(@D)
+	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) wake_strong_$* --corner tt -j 1 \
+		--out $(RECORD_RUNS)/wake_strong/$* > $(RECORD_RUNS)/wake_strong/$*.out 2>&1
+
 # datasheet plots and figure table from recorded runs (the plots need matplotlib)
 .PHONY: wake-png margins-png datasheet-table
 wake-png: $(RECORD_RUNS)/wake_waveform.csv
