@@ -67,6 +67,44 @@ the extracted detector. The extracted layout adds 11.7 fF from VG to VSS and
 beside it and the inductor stays at the 142 nH chosen at tt. With them the
 match peaks at 911 MHz on the extracted core and at 940 MHz on the schematic.
 
+ESD diodes at RFIN
+~~~~~~~~~~~~~~~~~~
+
+The bench's match carries the kit's 2 kV pad diodes, diodevdd_2kv from RFIN
+to a supply at the corner's level and diodevss_2kv from VSS to RFIN, from
+the kit's ESD model library, which the configurations include. At RFIN's DC
+level of 0 V they hold 33.0 fF (diodevss_2kv) and 21.7 fF (diodevdd_2kv,
+1.2 V reverse), 54.7 fF together, in an AC run of the two diodes alone at
+915 MHz and 27 C (22.2 fF and 21.3 fF for diodevdd_2kv at 1.08 V and
+1.32 V). They replace that share of the 150 fF pad estimate, so CPAD falls
+from 144 fF to 89 fF and the pad's total at 0 V is unchanged.
+
+The passive gain moved by less than 0.2 dB, so the inductor was not retuned
+and stays at 142 nH (``signoff sim ... gain --corner CORNER``, extracted
+detector, before on 5c0745d and with the diodes on e36ac01):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - With the diodes
+   * - tt
+     - 23.24 dB
+     - 23.21 dB
+   * - slow_cold
+     - 23.42 dB
+     - 23.26 dB
+   * - fast_hot
+     - 23.01 dB
+     - 23.00 dB
+
+On e36ac01 at tt the fall of VE at the end of a 2 us burst at -40 dBm is
+97.7 mV against 97.8 mV before (``signoff sim signoff/javrik_detector.toml
+detector_envelope --corner tt``, extracted detector), and the zero after a
+-30 dBm one keeps a margin of 27.4 mV against 27.5 mV before (``signoff sim
+... isi --corner tt``, extracted core).
+
 Gate bias element
 ~~~~~~~~~~~~~~~~~
 
