@@ -26,6 +26,7 @@ SOURCES = {
     "pd": "extracted core, schematic bias",
     "wakeup": "extracted core, schematic bias",
     "isi": "extracted core, schematic bias",
+    "isi_strong": "extracted core, schematic bias",
     "headroom": "extracted core, schematic bias, mismatch",
     "model": "model against the extracted core",
     "logic": "RTL and model in Icarus",
