@@ -140,6 +140,66 @@ and headroom at slow_cold. The lower resistance raised the passive gain by
 about 0.4 dB, because the 308 um resistor's body capacitance detuned the
 match more than the 150 kohm loads it.
 
+Zero after a strong one
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The isi decks write the preamp's DC sweep and the transient into their run
+folder, and ``benches/isi_post.py`` measures them. It interpolates the DC trip
+(OUTP - OUTN = 0) between the last point below zero and the next, averages
+the windows with their ends interpolated, and fails when a window lies past
+the end of the run. On 2264bc8 the zero after the -30 dBm one keeps
+27.43 mV at tt (``signoff sim ... isi --corner tt``, extracted core,
+schematic bias), against 27.42 mV from the deck's own measurements on
+e36ac01.
+
+The ``isi_strong`` bench repeats ``isi`` with the one at -10 dBm, and the
+project's row ``zero_after_strong_one`` holds its late zero sample at least
+3 mV below the preamp's DC trip at every corner. At -10 dBm the carrier
+drives RFIN about 0.8 V below VSS, where diodevss_2kv clamps it, and VG
+follows through Cc to about -0.5 V. VBASE follows VE down during the one, so
+the following zero reads VBASE - VE below zero, and 2.8 us after the one
+VG is within 0.03 mV of VBED. The gate-drain charge of M_ED that once made a
+zero read one at -30 dBm (above) is drained by the 150 kohm bias at this
+power too. Runs of ``signoff sim ... isi_strong --corner CORNER`` on
+commit 85f77ef (extracted core, schematic bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC trip
+     - Late zero sample
+     - Margin
+     - VG - VBED at 40 us
+     - Lowest VG
+     - Lowest RFIN
+   * - tt
+     - 11.69 mV
+     - -20.64 mV
+     - 32.3 mV
+     - 0.013 mV
+     - -0.531 V
+     - -0.796 V
+   * - slow_cold
+     - 9.20 mV
+     - -3.81 mV
+     - 13.0 mV
+     - 0.026 mV
+     - -0.511 V
+     - -0.878 V
+   * - fast_hot
+     - 13.82 mV
+     - -61.37 mV
+     - 75.2 mV
+     - 0.010 mV
+     - -0.527 V
+     - -0.714 V
+
+The lows are taken from the start of the one, because VG sits at VSS in the
+power-down before it. The smallest margin, 13.0 mV at slow_cold, is close to
+the 13.5 mV of the -30 dBm one there (the clean-clone CI run named in the
+README, before the diodes).
+
 Power-down current
 ~~~~~~~~~~~~~~~~~~
 

@@ -6,7 +6,9 @@ arrives, drawing about 2 uA from 1.2 V. There is no LNA. An off-chip L-section
 match raises the 50 ohm source's voltage at the gate of a subthreshold NMOS
 envelope detector, whose output is compared with its own long-term average by
 a preamp with a designed threshold, a StrongARM comparator and a correlator
-in SystemVerilog.
+in SystemVerilog. In the benches the match is a 142 nH inductor with a Q of
+17, and the pad at RFIN is the kit's 2 kV ESD diodes to VSS and to the supply
+beside 89 fF.
 
 ```
  50 ohm    series L     RFIN      Cc        VG          VE                  VBASE
@@ -238,6 +240,7 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | `make signoff` | runs `signoff run signoff/javrik.toml` whole |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
+| `make wake-strong` | runs the whole circuit waking on the code at -20 dBm and at -10 dBm at tt into `build/records/wake_strong/` (make -j2, over an hour of CPU each) |
 | `make model-records` | fits the model's parameters (`make model`), then runs the model's BER waterfall, wake-up probability and sample phase records into `doc/model_records.rst` and `doc/model_records.csv` (about 17 minutes on two cores) |
 | `make ber-png` | draws `doc/ber_waterfall.png` from `doc/model_records.csv` |
 | `make core-png` | draws `doc/javrik_core.png` from the layout |
