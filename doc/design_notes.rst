@@ -67,6 +67,44 @@ the extracted detector. The extracted layout adds 11.7 fF from VG to VSS and
 beside it and the inductor stays at the 142 nH chosen at tt. With them the
 match peaks at 911 MHz on the extracted core and at 940 MHz on the schematic.
 
+ESD diodes at RFIN
+~~~~~~~~~~~~~~~~~~
+
+The bench's match carries the kit's 2 kV pad diodes, diodevdd_2kv from RFIN
+to a supply at the corner's level and diodevss_2kv from VSS to RFIN, from
+the kit's ESD model library, which the configurations include. At RFIN's DC
+level of 0 V they hold 33.0 fF (diodevss_2kv) and 21.7 fF (diodevdd_2kv,
+1.2 V reverse), 54.7 fF together, in an AC run of the two diodes alone at
+915 MHz and 27 C (22.2 fF and 21.3 fF for diodevdd_2kv at 1.08 V and
+1.32 V). They replace that share of the 150 fF pad estimate, so CPAD falls
+from 144 fF to 89 fF and the pad's total at 0 V is unchanged.
+
+The passive gain moved by less than 0.2 dB, so the inductor was not retuned
+and stays at 142 nH (``signoff sim ... gain --corner CORNER``, extracted
+detector, before on 5c0745d and with the diodes on e36ac01):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - With the diodes
+   * - tt
+     - 23.24 dB
+     - 23.21 dB
+   * - slow_cold
+     - 23.42 dB
+     - 23.26 dB
+   * - fast_hot
+     - 23.01 dB
+     - 23.00 dB
+
+On e36ac01 at tt the fall of VE at the end of a 2 us burst at -40 dBm is
+97.7 mV against 97.8 mV before (``signoff sim signoff/javrik_detector.toml
+detector_envelope --corner tt``, extracted detector), and the zero after a
+-30 dBm one keeps a margin of 27.4 mV against 27.5 mV before (``signoff sim
+... isi --corner tt``, extracted core).
+
 Gate bias element
 ~~~~~~~~~~~~~~~~~
 
@@ -101,6 +139,66 @@ M_ED would also have removed the coupling, but needs a bias from more current
 and headroom at slow_cold. The lower resistance raised the passive gain by
 about 0.4 dB, because the 308 um resistor's body capacitance detuned the
 match more than the 150 kohm loads it.
+
+Zero after a strong one
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The isi decks write the preamp's DC sweep and the transient into their run
+folder, and ``benches/isi_post.py`` measures them. It interpolates the DC trip
+(OUTP - OUTN = 0) between the last point below zero and the next, averages
+the windows with their ends interpolated, and fails when a window lies past
+the end of the run. On 2264bc8 the zero after the -30 dBm one keeps
+27.43 mV at tt (``signoff sim ... isi --corner tt``, extracted core,
+schematic bias), against 27.42 mV from the deck's own measurements on
+e36ac01.
+
+The ``isi_strong`` bench repeats ``isi`` with the one at -10 dBm, and the
+project's row ``zero_after_strong_one`` holds its late zero sample at least
+3 mV below the preamp's DC trip at every corner. At -10 dBm the carrier
+drives RFIN about 0.8 V below VSS, where diodevss_2kv clamps it, and VG
+follows through Cc to about -0.5 V. VBASE follows VE down during the one, so
+the following zero reads VBASE - VE below zero, and 2.8 us after the one
+VG is within 0.03 mV of VBED. The gate-drain charge of M_ED that once made a
+zero read one at -30 dBm (above) is drained by the 150 kohm bias at this
+power too. Runs of ``signoff sim ... isi_strong --corner CORNER`` on
+commit 85f77ef (extracted core, schematic bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC trip
+     - Late zero sample
+     - Margin
+     - VG - VBED at 40 us
+     - Lowest VG
+     - Lowest RFIN
+   * - tt
+     - 11.69 mV
+     - -20.64 mV
+     - 32.3 mV
+     - 0.013 mV
+     - -0.531 V
+     - -0.796 V
+   * - slow_cold
+     - 9.20 mV
+     - -3.81 mV
+     - 13.0 mV
+     - 0.026 mV
+     - -0.511 V
+     - -0.878 V
+   * - fast_hot
+     - 13.82 mV
+     - -61.37 mV
+     - 75.2 mV
+     - 0.010 mV
+     - -0.527 V
+     - -0.714 V
+
+The lows are taken from the start of the one, because VG sits at VSS in the
+power-down before it. The smallest margin, 13.0 mV at slow_cold, is close to
+the 13.5 mV of the -30 dBm one there (the clean-clone CI run named in the
+README, before the diodes).
 
 Power-down current
 ~~~~~~~~~~~~~~~~~~

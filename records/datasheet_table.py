@@ -27,6 +27,7 @@ SOURCES = {
     "pd": "{view} analog front end",
     "wakeup": "{view} analog front end, RTL in Icarus",
     "isi": "{view} front end",
+    "isi_strong": "{view} front end and bench match with its ESD diodes",
     "headroom": "{view} bias, detector and preamp, mismatch",
     "model": "model against the {view} front end",
     "logic": "RTL and model in Icarus",

@@ -6,7 +6,9 @@ arrives, drawing about 2 uA from 1.2 V. There is no LNA. An off-chip L-section
 match raises the 50 ohm source's voltage at the gate of a subthreshold NMOS
 envelope detector, whose output is compared with its own long-term average by
 a preamp with a designed threshold, a StrongARM comparator and a correlator
-in SystemVerilog.
+in SystemVerilog. In the benches the match is a 142 nH inductor with a Q of
+17, and the pad at RFIN is the kit's 2 kV ESD diodes to VSS and to the supply
+beside 89 fF.
 
 ```
  50 ohm    series L     RFIN      Cc        VG          VE                  VBASE
@@ -245,6 +247,7 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges into `doc/crossings.rst` |
 | `make pseudo-resistor` | runs the gate bias through a pseudo-resistor at tt and fast_hot on the schematic, with M_ED's gate current at its operating point (the run behind the 150 kohm gate bias) |
 | `make sens-check` | checks the sensitivity's square-law scaling at three powers into `doc/sens_scaling.rst` |
+| `make wake-strong` | runs the whole circuit waking on the code at -20 dBm and at -10 dBm at tt into `build/records/wake_strong/` (make -j2, over an hour of CPU each) |
 | `make model-params` | runs `make model` and copies the fitted parameter files of the three corners to `model/javrik_afe_model_CORNER.txt` |
 | `make model-records` | runs the model's BER waterfall, offset, wake-up probability and sample phase records on the committed parameter files into `doc/model_records.rst` and `doc/model_records.csv` (about 9 minutes on two cores for commit 5b1227a) |
 | `make ber-png` | draws `doc/ber_waterfall.png` from `doc/model_records.csv` |
