@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIG = signoff/javrik.toml
-BLOCKS = javrik_detector javrik_averager javrik_preamp javrik_comparator
+BLOCKS = javrik_bias javrik_detector javrik_averager javrik_preamp javrik_comparator
 
 .PHONY: all rtl layout reduced core-png test wake logic signoff clean flow flow-png
 

@@ -7,7 +7,7 @@ import pya
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
-BLOCKS = ["javrik_detector", "javrik_averager", "javrik_preamp", "javrik_comparator"]
+BLOCKS = ["javrik_bias", "javrik_detector", "javrik_averager", "javrik_preamp", "javrik_comparator"]
 
 # klayout -zz -rd cells=javrik_preamp -rd out=build/layout -r layout/javrik_core.py
 chosen = globals().get("cells") or ",".join(BLOCKS)

@@ -3,7 +3,7 @@ import os
 import pya
 
 # klayout -zz -rd out=doc/javrik_core.png -r layout/javrik_png.py
-BLOCKS = ["javrik_detector", "javrik_averager", "javrik_preamp", "javrik_comparator"]
+BLOCKS = ["javrik_bias", "javrik_detector", "javrik_averager", "javrik_preamp", "javrik_comparator"]
 SPACING = 10.0
 
 output = globals().get("out") or "doc/javrik_core.png"
