@@ -34,10 +34,13 @@ on every falling edge, two samples a bit, and sets IRQ when the last 28
 samples match CODE at either sample phase.
 
 .. image:: javrik_core.png
-   :alt: drawn detector, averager, preamp and comparator
+   :alt: drawn bias, detector, averager, preamp and comparator
 
-The core as drawn (detector, averager, preamp and comparator), made by
-``make core-png`` from the layout script's GDS. The bias block is not drawn.
+The core as drawn (bias, detector, averager, preamp and comparator), made by
+``make core-png`` from the layout scripts' GDS. The bias block is drawn since
+commit c6d8b11 (264 um2, beside the detector's 1656 um2, the averager's
+13675 um2, the preamp's 1215 um2 and the comparator's 527 um2, from
+``signoff run signoff/javrik_BLOCK.toml`` on that commit).
 
 .. image:: javrik_logic_routed.png
    :alt: routed correlator
@@ -139,8 +142,11 @@ source. The values come from the whole signoff run named in the table's
 first line. "Extracted core" means the detector, averager, preamp and
 comparator simulated from Magic's extracted netlists of their layouts,
 reduced by ``layout/javrik_reduce.py``, with the bias block's schematic;
-signoff labels such rows as met on the schematic, because the bias block has
-no layout.
+signoff labelled such rows as met on the schematic, because in that run the
+bias block had no layout. The bias block is drawn since commit c6d8b11, and
+the whole-circuit benches now simulate every analog block as its extracted
+layout; the figures of that commit are in the README and in
+``doc/design_notes.rst`` (Bias layout).
 
 .. include:: datasheet_figures.rst
 
@@ -217,8 +223,9 @@ Departures from the specification
   pseudo-resistor. M_ED's gate leakage (2.9 pA at tt, 84 pA at fast_hot)
   lifts VG 28 mV (tt) to 60 mV (fast_hot) above VBED through a
   pseudo-resistor, against the 3 mV that the bias must hold.
-- The bias mirror is not drawn. Every whole-circuit row is simulated with
-  its schematic, with estimated wire loads.
+- In the run of the figure table the bias block was its schematic, with
+  estimated wire loads. The bias block is drawn since commit c6d8b11, and
+  the whole-circuit benches now simulate its extracted layout.
 - The detector has a PD port, and PMOS headers open R_L and the preamp's
   mirror in power-down.
 - The whole-circuit benches simulate the extracted netlists reduced by

@@ -47,6 +47,89 @@ The bias still settles within the wake-up budget: at slow_cold VBED is within
 1.1 mV of its final value 3 us after PD falls and within 0.02 mV 4 us after
 (a front-end transient without carrier, schematic).
 
+Bias layout
+~~~~~~~~~~~
+
+``layout/javrik_bias_layout.py`` draws the block as one row of NMOS, 36.2 um
+by 7.3 um (264 um2). The replica is XMR1 over XMR2 in M_ED's own finger,
+1 um by 1 um at M_ED's 1.38 um pitch, each device a kit PCell of five
+fingers. XMR2 starts on XMR1's last strip, NR, which the two share, and one
+gate bar under both is contacted at every finger from a Metal1 strip, as
+M_ED's VG strip; strip 0 (NB) drops to that strip for the diode. Ground ties
+of 1 um by 2 um stand 0.8 um from both ends of the replica, as at M_ED's row
+ends, and a third left of the blocking device. The blocking device is left of
+the replica and the switches and clamps right of it, with the PD inverter's
+PMOS in its well at the right end. Sources and drains rise to Metal2 buses
+above the row, gates drop to the PDB and PD buses below it, and VDDA runs
+below from the well tap. IBIAS and VSS are labelled on the left edge, VBED,
+VBT, PD and VDDA on the right. DRC is clean, LVS matches its 9 devices and 6
+ports, and ``layout/javrik_reduce.py`` keeps all 25.0 fF of Magic's netlist
+(``make layout reduced`` and ``signoff run signoff/javrik_bias.toml`` on
+commit c6d8b11).
+
+The block's own row, ``vbed_shift``, holds VBED at the silence operating
+point within 5 mV of the schematic's figure at each corner
+(``benches/bias_vbed.sp``: 100 nA from the bench reference, PD falling at
+1 us, VBED averaged over the last 5 us of a 30 us transient). The schematic
+gives 185.59 mV at tt, 296.94 mV at slow_cold and 81.23 mV at fast_hot
+(``signoff sim signoff/javrik_bias.toml bias_vbed --corner CORNER
+--schematic`` on commit c6d8b11), which the configuration's corners carry as
+a parameter, and the layout lies within 0.002 mV of it at every corner. The
+window is what VE's floor allows: 5 mV more at slow_cold raises I_ED by 22 %
+and lowers VE by about 83 mV, which would take the lowest of the 30 mismatch
+samples of the CI run of commit 6d91b78 (0.642 V) to within 10 mV of the
+preamp's 0.55 V floor.
+
+Since commit c6d8b11 the whole-circuit benches simulate the bias block's
+reduced extraction. On that commit (``signoff sim signoff/javrik.toml
+BENCH --corner CORNER``) ``iq`` gives 2.007 uA at tt, ``pd`` 5.66 nA at
+fast_hot (5.14 nA from VDDA, 0.51 nA into IBIAS), ``model`` a VE at silence
+of 0.9075 V, 0.7076 V and 1.1074 V and a swing error of 0.877 dB, 0.119 dB
+and 0.991 dB (tt, slow_cold, fast_hot), and ``wakeup`` a t_valid of
+16.15 us at slow_cold. With the schematic bias and the other blocks as drawn
+on that commit, ``pd`` gives 5.66 nA and ``model`` the same VE at silence
+and swing errors but 0.996 dB at fast_hot. ``headroom`` at slow_cold over 30
+mismatch samples gives VE from 0.661 V to 0.750 V and the tail node from
+354 mV to 435 mV, where the schematic bias gave 0.642 V to 0.741 V and
+336 mV to 426 mV with the same seeds.
+
+Mismatch in the extracted bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws each MOS instance's threshold and mobility offsets with a
+sigma of its coefficient over sqrt(m w l), with w the instance's whole width
+(3.9 mV um for the lv NMOS threshold). The reduced netlist merges the
+replica's five fingers into one instance of w 5 um and ng 5, which draws the
+same sigma as the schematic's device, while Magic's netlist keeps five 1 um
+instances whose mean has that sigma too. Only the width and length offsets
+(4 nm and 2 nm, absolute) are drawn once for the merged device where Magic's
+netlist draws them once a finger, which is negligible on 1 um fingers. Over
+the 30 ``headroom`` samples at slow_cold VE's sigma is 20.8 mV with the
+reduced bias, 21.0 mV with Magic's netlist of the bias and 21.4 mV with the
+schematic bias (a configuration of commit c6d8b11 with the bias's
+``extracted`` pointed at each). The lowest sample moves, 0.661 V, 0.653 V and
+0.642 V, because the seeded draws go to the devices in netlist order, which
+differs between the three netlists.
+
+Bias faults in the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract`` writes no netlist for a layout that does not match its
+schematic, so a fault drawn in the layout script alone stops ``make
+reduced`` and never reaches the whole-circuit benches. The two planted bias
+faults therefore change the layout script and the schematic alike, and
+rebuild the reduced netlist (``build = "make layout reduced"``): the blocking
+device's gate on the VDDA bus gives 107.95 nA in ``pd`` at fast_hot, and the
+replica's lower device with two fingers gives VE at silence 0.504 V at
+slow_cold in ``model`` (``signoff run signoff/javrik.toml --only faults`` on
+commit c6d8b11, each fault's own run). The VDDA bus runs below the row with
+the gate buses so that the first fault's gate reaches it without crossing
+the VSS bus, which shares a track with VDDA in the first draft.
+
+The bench's first draft named a measure ``vbed``, after the node: ngspice
+then read ``v(vbed)`` in the next measure as that scalar and returned 0 with
+the window's end at 0. Measures are now named apart from nodes.
+
 Detector
 --------
 
@@ -119,6 +202,21 @@ With Cc at 0.5 pF the loss from RFIN to VG was 1.76 dB at tt, because the
 gate of the first MOS bias element added about 0.1 pF at VG. With the rhigh
 bias element and Cc at 0.6 pF the loss is 0.9 dB.
 
+Ground ties
+~~~~~~~~~~~
+
+Ground ties stand round the gate bias on three sides, 0.6 um from its
+implants, joined on Metal1 under the PRE_G and VBED runs to the tie at M_ED's
+right end. The ties at both row ends are 2 um tall and 0.8 um from the row,
+beside both ends of the gate bar and the VG strip. The gate bias and the
+PRE_G switch moved 1.8 um right to make room between Cc and the resistor.
+The first ties stood 0.3 um apart at their corners, which failed the pSD
+spacing of 0.31 um (pSD.b) with the PCells' own pSD margins, and they now
+stand 0.4 um apart. The block grew to 1656 um2, and the envelope falls
+97.6 mV, 176.6 mV and 52.3 mV (tt, slow_cold, fast_hot; ``signoff run
+signoff/javrik_detector.toml`` on commit c6d8b11), against 97.8 mV,
+176.8 mV and 52.4 mV before.
+
 Averager
 --------
 
@@ -156,6 +254,16 @@ floating metal to its neighbours, and merges parallel MOS fingers. It keeps
 2.4 s. The whole-circuit configuration simulates the reduced netlists. The
 drawn blocks' own configurations simulate Magic's netlists as they are.
 
+Ground ties along R_A
+~~~~~~~~~~~~~~~~~~~~~
+
+R_A, 172 um by 51 um, had ground ties only under its lower edge, at the
+switches. Ties now run along its left end, its top edge and its right end
+beside VBASE, 0.6 um from the resistor bodies' implants, each leg down to the
+VSS rail, with one more under the VBASE run between R_A and C_A. The block
+grew to 13675 um2 and tau_A stays at 117.9 us, 186.4 us and 70.4 us
+(``signoff run signoff/javrik_averager.toml`` on commit c6d8b11).
+
 Preamp
 ------
 
@@ -170,6 +278,11 @@ silence reads zero. The DC trip is 11.7 mV at tt, 9.2 mV at slow_cold and
 unit fingers with a dummy at each end and at the centre, in an order that
 puts both centroids on the centre and gives both sides the same mean square
 distance from it. The mirror is drawn side by side with a dummy at each end.
+The PD strap from the header down to the tail clamp runs on Metal3 round the
+right end of the pair row and past the buses' ends, where it crossed one
+VBASE-side unit of the pair before. The block is 1215 um2 and trips at
+11.69 mV, 9.20 mV and 13.85 mV (``signoff run signoff/javrik_preamp.toml``
+on commit c6d8b11).
 
 Preamp threshold and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -21,7 +21,7 @@ in SystemVerilog.
                                                                    logic --> PRE_G, PRE_A
 ```
 
-![The drawn detector, averager, preamp and comparator](doc/javrik_core.png)
+![The drawn bias, detector, averager, preamp and comparator](doc/javrik_core.png)
 
 The picture is made by `make core-png` from the layout script's GDS.
 
@@ -41,7 +41,7 @@ The picture is made by `make core-png` from the layout script's GDS.
 
 | Block | Contents | View in the whole-circuit benches |
 |---|---|---|
-| `javrik_bias` | blocking device, 10 um2 stacked replica of M_ED, VBED and VBT switches, PD clamps | schematic |
+| `javrik_bias` | blocking device, 10 um2 stacked replica of M_ED in its 1 um by 1 um finger, VBED and VBT switches, PD clamps | extracted layout |
 | `javrik_detector` | Cc (0.6 pF), 150 kohm rhigh gate bias and PRE_G switch, M_ED (20 x 1 um / 1 um), R_L (180 kohm) with PD header, C_E (0.5 pF) | extracted layout |
 | `javrik_averager` | R_A as four 8.25 Mohm rhigh sections, C_A (3 pF), PRE_A switches at VBASE and the three junctions | extracted layout |
 | `javrik_preamp` | 13:9 unit-finger NMOS pair with designed offset, PMOS mirror, 0.3 uA tail, PD header | extracted layout |
@@ -70,10 +70,13 @@ Departures from the specification and the architecture, with their runs in
 The figures below come from one clean-clone run of `.ci/run` on commit
 6d91b78 (`bash .ci/run` with an empty HOME, CI=true, 8 cores), which ended
 SIGNOFF PASS for the whole receiver and for each drawn block, with exit 0
-after 79 minutes (4768 s), against the landing's limit of 120 minutes. The
-detector, averager, preamp and comparator are their extracted layouts and the
-bias block is its schematic, so signoff reports each transistor row of the
-whole receiver as met on the schematic. The logic runs as RTL in Icarus
+after 79 minutes (4768 s), against the landing's limit of 120 minutes. In
+that run the detector, averager, preamp and comparator were their extracted
+layouts and the bias block was its schematic, so signoff reported each
+transistor row of the whole receiver as met on the schematic. The bias block
+is drawn since commit c6d8b11, and the whole-circuit benches now simulate
+every analog block as its extracted layout (figures of that commit below the
+drawn blocks' table). The logic runs as RTL in Icarus
 through ngspice's d_cosim in the wake and wakeup benches. The model's rows
 compare the model with the same extracted front end, the logic's rows run the
 RTL around the model, and the flow's rows time the routed correlator at the
@@ -135,6 +138,30 @@ PASS with zero DRC errors and an LVS match:
 | averager | tau_A, 50 to 250 us | 117.9 us | 186.4 us | 70.4 us | 13352 um2 |
 | preamp | DC trip V_TH, 8 to 16 mV | 11.7 mV | 9.2 mV | 13.9 mV | 1203 um2 |
 | comparator | wrong decisions at +-10 mV, 0 | 0 | 0 | 0 | 527 um2 |
+
+After that run the preamp's PD strap was routed round the pair row, ground
+ties were added round VG, VBASE and along R_A (commits 7d723ec and 7ecac8b),
+and the bias block was drawn (commit c6d8b11). On commit c6d8b11 each drawn
+block's own configuration ends SIGNOFF PASS with zero DRC errors and an LVS
+match (`signoff run signoff/javrik_BLOCK.toml`):
+
+| Block | Row | tt | slow_cold | fast_hot | Area |
+|---|---|---|---|---|---|
+| bias | VBED less the schematic's figure at the corner, -5 to 5 mV | -0.0005 mV | 0.0004 mV | -0.0017 mV | 264 um2 |
+| detector | fall of VE for a 2 us burst at -40 dBm, 16.9 mV or more | 97.6 mV | 176.6 mV | 52.3 mV | 1656 um2 |
+| averager | tau_A, 50 to 250 us | 117.9 us | 186.4 us | 70.4 us | 13675 um2 |
+| preamp | DC trip V_TH, 8 to 16 mV | 11.7 mV | 9.2 mV | 13.9 mV | 1215 um2 |
+| comparator | wrong decisions at +-10 mV, 0 | 0 | 0 | 0 | 527 um2 |
+
+With the bias block's extracted layout in the whole circuit, on commit
+c6d8b11 (`signoff sim signoff/javrik.toml BENCH --corner CORNER`), the active
+current is 2.007 uA at tt, the power-down current 5.66 nA at fast_hot, VE at
+silence over 30 mismatch samples at slow_cold 0.661 to 0.750 V and the
+preamp's tail node 354 to 435 mV, the model's VE at silence 0.908 V, 0.708 V
+and 1.107 V and its swing error 0.88 dB, 0.12 dB and 0.99 dB, and the later
+t_valid 16.15 us at slow_cold. The mismatch samples differ from the run above
+because the seeded draws reach the bias's devices in another order
+(`doc/design_notes.rst`, Mismatch in the extracted bias).
 
 The four blocks' benches also met their limits at the four crossings of the
 ranges (`doc/crossings.rst`, `make crossings`, extracted layouts). Rows that
@@ -230,7 +257,7 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | Command | What it does |
 |---|---|
 | `make test` | builds the logic and runs the tests of the project's own scripts (the command CI calls) |
-| `make layout` | draws the four blocks into `build/layout/` with KLayout |
+| `make layout` | draws the five analog blocks into `build/layout/` with KLayout |
 | `make reduced` | extracts each drawn block with Magic and reduces its netlist |
 | `make wake` | runs the whole circuit waking on the code at -30 dBm at the typical corner |
 | `make logic` | runs the logic's self-checking bench and reset test in Icarus around the real-number model |
@@ -253,7 +280,7 @@ built in, GNU make and GNU time. The plot targets need matplotlib.
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and `javrik_afe.sp`, which joins them with estimated wire loads between blocks |
-| `layout/` | the KLayout script of the drawn blocks, its picture script and the netlist reduction |
+| `layout/` | the KLayout scripts of the drawn blocks, their picture script and the netlist reduction |
 | `rtl/` | the correlator and sequencer, `javrik_logic.sv` |
 | `flow/` | the OpenROAD flow's design configuration, SDC and track settings, the flow script and its picture script |
 | `model/` | the real-number model of the analog front end, `javrik_afe_model.sv` |
