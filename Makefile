@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIG = signoff/javrik.toml
-BLOCKS = javrik_detector javrik_averager javrik_preamp javrik_comparator
+BLOCKS = javrik_bias javrik_detector javrik_averager javrik_preamp javrik_comparator
 RTL = build/rtl/javrik_logic.vvp build/rtl/javrik_logic_pair.vvp
 REDUCED = $(BLOCKS:%=build/reduced/%.spice)
 
@@ -125,7 +125,7 @@ $(RECORD_RUNS)/sens_scaling/%.cpu: $(CIRCUITS) benches/sens.py benches/sens_post
 .PHONY: wake-strong
 wake-strong: $(RECORD_RUNS)/wake_strong/m20.cpu $(RECORD_RUNS)/wake_strong/m10.cpu
 
-$(RECORD_RUNS)/wake_strong/%.cpu: $(CIRCUITS) benches/wake_strong_%.sp benches/javrik_wake.inc build/rtl/javrik_logic.vvp $(BLOCKS:%=build/reduced/%.spice)
+$(RECORD_RUNS)/wake_strong/%.cpu: $(CIRCUITS) benches/wake_strong_%.sp benches/javrik_wake.inc $(RTL) $(REDUCED)
 	mkdir -p $(@D)
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) wake_strong_$* --corner tt -j 1 \
 		--out $(RECORD_RUNS)/wake_strong/$* > $(RECORD_RUNS)/wake_strong/$*.out 2>&1
