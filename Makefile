@@ -104,12 +104,11 @@ pseudo-resistor:
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(RECORD_RUNS)/crossings/$(bench).%.cpu))
 	$(PYTHON) records/crossings.py $(RECORDS) $(RECORD_RUNS)/crossings doc/crossings.rst $(wildcard signoff/*.toml)
 
-# headroom judges the bias block, which is not drawn, so it runs on the schematics as in CI
 .SECONDEXPANSION:
 $(RECORD_RUNS)/crossings/%.cpu: $(CIRCUITS) benches/$$(firstword $$(subst ., ,$$*)).sp $(REDUCED)
 	mkdir -p $(@D)
 	-/usr/bin/time -o $@ -f "cpu_seconds %U %S" signoff sim $(RECORDS) $(word 1,$(subst ., ,$*)) \
-		--corner $(word 2,$(subst ., ,$*)) -j 1 $(if $(filter headroom.%,$*),--schematic) \
+		--corner $(word 2,$(subst ., ,$*)) -j 1 \
 		--out $(RECORD_RUNS)/crossings/$* > $(RECORD_RUNS)/crossings/$*.out 2>&1
 
 # square-law check of the sensitivity at -54, -48 and -42 dBm, into doc/sens_scaling.rst (make -j3, an hour a corner)

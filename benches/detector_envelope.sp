@@ -13,8 +13,8 @@ VPG PGS 0 0
 RPG PGS PRE_G 1k
 
 * VBED from the bias replica at the bench reference
-* The replica, its blocking device and its pass switch are copied from the bias mirror, which
-* stays a schematic, so that this row is judged on the drawn detector alone.
+* The replica, its blocking device and its pass switch are copied from the bias block, so that
+* this row is judged on the drawn detector alone.
 XREF IBIAS bench_reference
 XMBK IBIAS VDDA NB 0 sg13_lv_nmos w=0.15u l=0.13u
 XMR1 NB NB NR 0 sg13_lv_nmos w=5u l=1u ng=5

@@ -17,8 +17,8 @@ VVB VBM 0 {level}
 RVB VBS VBASE 33meg
 
 * tail bias, the bias mirror's stacked replica at the bench reference
-* The replica is copied here from the bias mirror, which stays a schematic until it is drawn,
-* so that the row is judged on the drawn preamp alone.
+* The replica is copied here from the bias block, so that the row is judged on the drawn
+* preamp alone.
 XRB1 IBIAS IBIAS RBM 0 sg13_lv_nmos w=5u l=1u ng=5
 XRB2 RBM IBIAS 0 0 sg13_lv_nmos w=5u l=1u ng=5
 XRBS IBIAS VDDA VBT 0 sg13_lv_nmos w=0.3u l=0.5u
