@@ -262,6 +262,25 @@ scripts and their tests, and matplotlib is needed only by `make ber-png`. The lo
 `$FLOW_HOME` with their ihp-sg13g2 platform, OpenROAD, Yosys with read_slang
 built in, GNU make and GNU time. The plot targets need matplotlib.
 
+On a fresh clone two commands do all the set-up: `make test` builds the
+logic and runs the tests, and `make wake`, the main job, builds the RTL,
+draws, extracts and reduces the blocks and runs the whole circuit waking on
+the code at -30 dBm at tt. On a fresh clone of commit 34d1573 with an empty
+HOME it took about 65 CPU minutes and ended with these lines:
+
+```
+signoff sim signoff/javrik.toml wake --corner tt
+wake tt: pre_a_fall=2.6263e-05, irq_peak=1.2003, pre_a_fall_us=26.263, irq=1, decision_errors=0
+row wake_typical, met on the schematic: 1 (at least 1) at tt
+row wake_code, met on the schematic: 1 (at least 1) at tt
+row wake_decisions, met on the schematic: 0 (at most 0) at tt
+Not a sign-off. Schematic of sg13g2_buf_1, javrik_bias; runs in build/signoff/javrik.sim.wake/spec
+```
+
+In that commit the bias block was still its schematic, so signoff wrote "met
+on the schematic". The standard-cell buffers of the logic's outputs are the
+kit's own transistor netlists.
+
 | Command | What it does |
 |---|---|
 | `make test` | builds the logic and runs the tests of the project's own scripts (the command CI calls) |
