@@ -124,7 +124,13 @@ Operating conditions
      - 100 nA into IBIAS, compliance up to the supply
    * - Match
      - series inductor of 142 nH with a Q of 17 from a 50 ohm source, tuned
-       once at tt, with about 150 fF of pad and ESD at RFIN
+       once at tt, with the kit's 2 kV ESD diodes (diodevdd_2kv and
+       diodevss_2kv) and 89 fF of pad at RFIN, about 150 fF in all at 0 V
+   * - Largest input shown to wake
+     - -10 dBm at tt, with the code's late decisions all correct, in one run
+       of the whole circuit (``make wake-strong``, extracted core, schematic
+       bias, commit a1aa902). A -10 dBm one is followed by a correct zero at
+       every corner judged (row ``zero_after_strong_one``).
    * - Corners judged
      - tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs),
        fast_hot (ff, 1.32 V, 85 C, passives bcs), and the crossings of the

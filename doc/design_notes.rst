@@ -557,6 +557,19 @@ defaults (gain 10, sigma 0.4 mV) and read 31 sigma once the defaults became
 the fitted tt figures. It was moved to -48.9 dBm, where the code's smallest
 late margin is 3.17 sigma, as the case states.
 
+Strong input
+~~~~~~~~~~~~
+
+``make wake-strong`` runs the whole circuit waking on the code at -20 dBm and
+at -10 dBm at tt, from the records configuration, with the wake include's
+power set by each deck. On commit a1aa902 (the wake files are unchanged in
+the later commits) the run at -10 dBm raised IRQ with no late decision
+differing from the code, and PRE_A fell at 26.265 us, as at -30 dBm. It cost
+70.3 CPU minutes (``nice -n 10 make build/records/wake_strong/m10.cpu``,
+extracted core, schematic bias). The run at -20 dBm, started on the same
+commit, had not finished when these notes were written, and has no figures
+here.
+
 Benches and simulation
 ----------------------
 
