@@ -36,8 +36,8 @@ save v(db) v(da) v(clk) v(pdb) v(pda) v(pre_ab) v(pre_aa) v(envb) v(enva)
 * The bridges make ngspice cut trtol to 1, which the wake decks undo.
 set xtrtol=7
 
-* The zero after the later copy's one is decided at 32.5 us and read at 33.75 us.
-tran 10n 34.5u
+* The later copy's zero is decided at 35 us, half a bit after its one ends, and read at 36.25 us.
+tran 10n 37u
 let level = vdd_level + 0*v(clk)
 wrdata wakeup_one.txt v(db) v(da) v(clk) v(pdb) v(pda) v(pre_ab) v(pre_aa) v(envb) v(enva) level
 .endc

@@ -6,6 +6,8 @@ import sys
 import numpy as np
 
 SILENCE_US = 200.0
+# a bit's later sample lies at least half a bit into it, whatever the phase of the host's bit edges
+ZERO_SETTLE_US = 2.5
 WINDOW_MV = (-2.0, 2.0)
 PHASES = ("before", "after")
 TRACES = ("dv_before", "dv_after", "dv_op", "d_before", "d_after", "clk",
@@ -78,9 +80,11 @@ def decisions(time, clock, decision, after, until, half):
 
 
 def one_time(time, decision, clock, pd, pre_a, envelope, vdd):
-    """Time in us from PD falling to the first decision after PRE_A falls, which must read the one.
+    """(time in us from PD falling to the first decision after PRE_A falls, which must read the one,
+    whether the first decision after the one ends reads one).
 
-    The first decision after the one ends must read zero.
+    The zero bit after the one must read zero at its later sample, the first decision at least
+    half a bit after the one ends.
     """
     half = vdd / 2
     pd_fall = first_crossing(time, pd, half, falling=True)
@@ -99,11 +103,12 @@ def one_time(time, decision, clock, pd, pre_a, envelope, vdd):
     if not ones[0]:
         raise ValueError("the first decision after PRE_A falls reads zero during the one")
     after = np.nonzero(rising > one_end)[0]
-    if after.size == 0:
-        raise ValueError("the run ends before the zero after the one is read")
-    if ones[after[0]]:
-        raise ValueError("the first decision after the one reads one")
-    return (rising[0] - pd_fall) * 1e6
+    late = np.nonzero(rising >= one_end + ZERO_SETTLE_US * 1e-6)[0]
+    if late.size == 0:
+        raise ValueError("the run ends before the zero after the one is read at its later sample")
+    if ones[late[0]]:
+        raise ValueError("the zero after the one reads one at its later sample")
+    return (rising[0] - pd_fall) * 1e6, bool(ones[after[0]])
 
 
 def read_traces(path, names):
@@ -123,13 +128,13 @@ def main(folder):
         return 1
     dv_op_mv = trace["dv_op"][0] * 1e3
 
-    found, first_one = {}, {}
+    found, first_one, early_one = {}, {}, {}
     for phase in PHASES:
         try:
             found[phase] = valid_time(time, trace[f"dv_{phase}"] * 1e3, dv_op_mv, trace[f"d_{phase}"],
                                       trace["clk"], trace[f"pd_{phase}"], trace[f"pre_a_{phase}"],
                                       trace["level"][0])
-            first_one[phase] = one_time(one_clock, one[f"d_{phase}"], one["clk"], one[f"pd_{phase}"],
+            first_one[phase], early_one[phase] = one_time(one_clock, one[f"d_{phase}"], one["clk"], one[f"pd_{phase}"],
                                         one[f"pre_a_{phase}"], one[f"envelope_{phase}"], one["level"][0])
         except ValueError as error:
             print(f"wakeup_post: PD {phase} a falling CLK edge: {error}", file=sys.stderr)
@@ -138,6 +143,7 @@ def main(folder):
     for phase in PHASES:
         print(f"t_valid_silence_{phase}_us = {found[phase][0]:.4f}")
         print(f"t_valid_one_{phase}_us = {first_one[phase]:.4f}")
+        print(f"zero_early_one_{phase} = {int(early_one[phase])}")
         print(f"residual_{phase}_mv = {found[phase][1]:.4f}")
     latest = max(max(found[phase][0], first_one[phase]) for phase in PHASES)
     print(f"t_valid_us = {latest:.4f}")

@@ -106,7 +106,7 @@ def test_receiver_never_valid_fails():
 ONE_START = 26.25e-6
 
 
-def one_waveforms(start=ONE_START, end=34.5e-6):
+def one_waveforms(start=ONE_START, end=37e-6):
     """A receiver that reads the one at its first two decisions and the zero after it."""
     time = np.arange(0, end, 5e-9)
     clock = square(time, 2.5e-6, 0, 1.25e-6)
@@ -118,7 +118,11 @@ def one_waveforms(start=ONE_START, end=34.5e-6):
 
 
 def one_time(time, decision, clock, pd, pre_a, envelope):
-    return wakeup_post.one_time(time, decision, clock, pd, pre_a, envelope, VDD)
+    return wakeup_post.one_time(time, decision, clock, pd, pre_a, envelope, VDD)[0]
+
+
+def early_one(time, decision, clock, pd, pre_a, envelope):
+    return wakeup_post.one_time(time, decision, clock, pd, pre_a, envelope, VDD)[1]
 
 
 def test_one_read_at_first_decision_after_pre_a():
@@ -133,8 +137,25 @@ def test_stuck_at_zero_fails():
 
 def test_stuck_at_one_fails():
     time, decision, clock, pd, pre_a, envelope = one_waveforms()
-    with pytest.raises(ValueError, match="after the one reads one"):
+    with pytest.raises(ValueError, match="reads one at its later sample"):
         one_time(time, np.where(time > 27.6e-6, VDD, 0.0), clock, pd, pre_a, envelope)
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_zero_is_judged_at_its_later_sample(early):
+    # the first decision after the one (1.25 us into the zero) may still read one
+    time, decision, clock, pd, pre_a, envelope = one_waveforms()
+    if early:
+        decision[(time > 32.55e-6) & (time < 35.0e-6)] = VDD
+    assert one_time(time, decision, clock, pd, pre_a, envelope) == pytest.approx(27.5 - 11.36, abs=0.02)
+    assert early_one(time, decision, clock, pd, pre_a, envelope) == early
+
+
+def test_zero_read_as_one_at_its_later_sample_fails():
+    time, decision, clock, pd, pre_a, envelope = one_waveforms()
+    decision[(time > 32.55e-6) & (time < 37.5e-6)] = VDD
+    with pytest.raises(ValueError, match="reads one at its later sample"):
+        one_time(time, decision, clock, pd, pre_a, envelope)
 
 
 def test_one_read_late_fails():
@@ -151,7 +172,7 @@ def test_one_off_at_first_decision_fails():
 
 def test_run_ending_before_the_zero_fails():
     with pytest.raises(ValueError, match="ends before"):
-        one_time(*one_waveforms(end=32.0e-6))
+        one_time(*one_waveforms(end=35.5e-6))
 
 
 def run_post(folder):
@@ -214,7 +235,7 @@ def test_script_prints_the_later_phase(tmp_path, later):
 @pytest.mark.parametrize("one_later", [True, False])
 def test_later_of_the_one_and_the_silence_wins(tmp_path, one_later):
     time, decision, clock, pd, pre_a, envelope = one_waveforms()
-    late_one = one_waveforms(start=28.75e-6, end=37e-6)
+    late_one = one_waveforms(start=28.75e-6, end=40e-6)
     late_one = (late_one[0], late_one[1], late_one[2], late_one[3], step_down(late_one[0], 28.76e-6),
                 late_one[5])
     chosen = late_one if one_later else (time, decision, clock, pd, pre_a, envelope)
