@@ -919,10 +919,23 @@ decisions stay zero, a dead one included. The bench now runs a second deck
 with two more copies of the analog front end and the logic, one at each PD
 phase, each with a -36 dBm one through the match from PRE_A's fall
 (23.75 us and 26.25 us) for 5 us. The first decision after PRE_A falls must
-read one and the first decision after the one ends must read zero. The
-carrier needs trapezoidal integration, as in the wake decks, and four copies
-through 212 us would have doubled the silent deck's cost, so the one runs in
-its own deck that ends at 34.5 us, once the later copy's zero has been read.
+read one, and the zero bit after the one must read zero at its later sample,
+the first decision at least half a bit (2.5 us) after the one ends, which is
+where the later of a bit's two samples lies whatever the phase of the host's
+bit edges. The carrier needs trapezoidal integration, as in the wake decks,
+and four copies through 212 us would have doubled the silent deck's cost, so
+the one runs in its own deck that ends at 37 us, once the later copy's zero
+has been read.
+
+The first version judged the zero at the first decision after the one ends,
+1.25 us into the zero, and failed at slow_cold: that decision read one at
+both phases, while the next, 3.75 us into the zero, read zero (``signoff sim
+signoff/javrik.toml wakeup --corner slow_cold`` on commit 8bd356a, extracted
+core). At tt and fast_hot the first decision after the one already read zero.
+The slow recovery at slow_cold was not traced further. It agrees with
+``isi``, which reads the zero after a -30 dBm one 2.8 us into the bit with
+13.5 mV of margin there, and the bench prints the first decision after the
+one as ``zero_early_one_PHASE`` beside the figure.
 At tt the two decks took 9 and 12.5 CPU minutes and gave t_valid 13.9 us and
 16.15 us at the two phases for both the silent copies and the ones
 (``signoff sim signoff/javrik.toml wakeup --corner tt`` on commit 0111da1,

@@ -214,7 +214,7 @@ and one clean-clone CI run.
    * - 29
      - ``wakeup`` applied no input, so a comparator stuck at zero or a detector without gain still read 16.15 us.
      - serious
-     - A -36 dBm one from PRE_A's fall, in copies of its own at both PD phases: the first decision after PRE_A falls must read it as one and the first after the one ends as zero. t_valid is the later of that decision and the silent copies' figure.
+     - A -36 dBm one from PRE_A's fall, in copies of its own at both PD phases: the first decision after PRE_A falls must read it as one, and the zero after it must read zero at its later sample, half a bit after the one ends. t_valid is the later of that decision and the silent copies' figure.
      - ``wakeup`` at every corner; ``tests/test_wakeup_post.py`` (a decision stuck at zero or at one, a one read a cycle late, either of the two figures the later).
    * - 30
      - The decision counts of four rows, the zero margin of ``isi`` and the trip crossing were measured in ngspice control code with no test, and the trip read up to 0.5 mV high.
