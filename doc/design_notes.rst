@@ -930,7 +930,7 @@ has been read.
 The first version judged the zero at the first decision after the one ends,
 1.25 us into the zero, and failed at slow_cold: that decision read one at
 both phases, while the next, 3.75 us into the zero, read zero (``signoff sim
-signoff/javrik.toml wakeup --corner slow_cold`` on commit 8bd356a, extracted
+signoff/javrik.toml wakeup --corner slow_cold,fast_hot`` on commit b0ff808, extracted
 core). At tt and fast_hot the first decision after the one already read zero.
 The slow recovery at slow_cold was not traced further. It agrees with
 ``isi``, which reads the zero after a -30 dBm one 2.8 us into the bit with
