@@ -211,6 +211,18 @@ module javrik_logic_tb;
     expect_irq({name, "_loads_code"}, "IRQ on the code set on the pins before the pulse", 1'b1);
   endtask
 
+  // the pins move from the code to the flipped code a number of periods after PD's first falling edge
+  task automatic code_change_case(input string name, input string expects, input real periods,
+                                  input logic [13:0] word, input bit wanted);
+    power_down(WAKE_CODE);
+    power_up(1'b0);
+    wait_until(next_fall(pd_fall) + periods * PERIOD + 100.0);
+    pins = FLIPPED_CODE;
+    wait_for_bits(1'b0);
+    send(word, STRONG_DBM);
+    expect_irq(name, expects, wanted);
+  endtask
+
   task automatic clock_stopped_case(input logic [13:0] value);
     int falls_before;
     pins = value;
@@ -282,30 +294,14 @@ module javrik_logic_tb;
               WAKE_CODE, 1'b0, STRONG_DBM, 1'b0);
 
     // CODE changed while listening, from just after the seventh falling edge
-    power_down(WAKE_CODE);
-    power_up(1'b0);
-    wait_until(next_fall(pd_fall) + 6.0 * PERIOD + 100.0);
-    pins = FLIPPED_CODE;
-    wait_for_bits(1'b0);
-    send(WAKE_CODE, STRONG_DBM);
-    expect_irq("code_changed_sent_old", "IRQ on the code loaded before the change", 1'b1);
-
-    power_down(WAKE_CODE);
-    power_up(1'b0);
-    wait_until(next_fall(pd_fall) + 6.0 * PERIOD + 100.0);
-    pins = FLIPPED_CODE;
-    wait_for_bits(1'b0);
-    send(FLIPPED_CODE, STRONG_DBM);
-    expect_irq("code_changed_sent_new", "no IRQ on the code set after the seventh edge", 1'b0);
+    code_change_case("code_changed_sent_old", "IRQ on the code loaded before the change", 6.0, WAKE_CODE,
+                     1'b1);
+    code_change_case("code_changed_sent_new", "no IRQ on the code set after the seventh edge", 6.0,
+                     FLIPPED_CODE, 1'b0);
 
     // CODE changed between the fifth falling edge (PRE_G falls) and the sixth (PRE_A falls)
-    power_down(WAKE_CODE);
-    power_up(1'b0);
-    wait_until(next_fall(pd_fall) + 4.0 * PERIOD + 100.0);
-    pins = FLIPPED_CODE;
-    wait_for_bits(1'b0);
-    send(FLIPPED_CODE, STRONG_DBM);
-    expect_irq("code_changed_before_sixth_edge", "IRQ on the code set before PRE_A falls", 1'b1);
+    code_change_case("code_changed_before_sixth_edge", "IRQ on the code set before PRE_A falls", 4.0,
+                     FLIPPED_CODE, 1'b1);
 
     // pins pass through the pattern that the register holds
     power_down(WAKE_CODE);
