@@ -132,8 +132,9 @@ Operating conditions
    * - Largest input shown to wake
      - -10 dBm at tt, with the code's late decisions all correct, in one run
        of the whole circuit (``make wake-strong``, extracted core, schematic
-       bias, commit a1aa902). A -10 dBm one is followed by a correct zero at
-       every corner judged (row ``zero_after_strong_one``).
+       bias, commit a1aa902), and -20 dBm in another (every analog block
+       extracted, commit 8bd356a). A -10 dBm one is followed by a correct
+       zero at every corner judged (row ``zero_after_strong_one``).
    * - Corners judged
      - tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs),
        fast_hot (ff, 1.32 V, 85 C, passives bcs), and the crossings of the

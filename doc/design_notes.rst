@@ -750,9 +750,13 @@ power set by each deck. On commit a1aa902 (the wake files are unchanged in
 the later commits) the run at -10 dBm raised IRQ with no late decision
 differing from the code, and PRE_A fell at 26.265 us, as at -30 dBm. It cost
 70.3 CPU minutes (``nice -n 10 make build/records/wake_strong/m10.cpu``,
-extracted core, schematic bias). The run at -20 dBm, started on the same
-commit, had not finished when these notes were written, and has no figures
-here.
+extracted core, schematic bias). The run at -20 dBm on that commit was
+stopped unfinished. It ran again on commit 8bd356a, with every analog block
+extracted, the bias included, and the decisions counted by the wake decks'
+post script: IRQ rose, no late decision differed from the code, PRE_A fell at
+26.263 us, and the run cost 45.7 CPU minutes (``make
+build/records/wake_strong/m20.cpu``, partly beside the CI run of commit
+271734c). The code was therefore shown to wake at -30, -20 and -10 dBm at tt.
 
 Benches and simulation
 ----------------------
