@@ -1,6 +1,11 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 KLAYOUT ?= klayout
+# The kit's PCell library writes its preprocessed modules under a fixed name in
+# the temporary folder and deletes them after loading, so two KLayout runs at
+# once (parallel fault builds) lose each other's file. Each run gets its own.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT)
 CONFIG = signoff/javrik.toml
 BLOCKS = javrik_bias javrik_detector javrik_averager javrik_preamp javrik_comparator
 RTL = build/rtl/javrik_logic.vvp build/rtl/javrik_logic_pair.vvp
@@ -27,7 +32,7 @@ layout: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%_layout.py layout/javrik_core.py layout/javrik_kit.py
 	mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -rd out=$(@D) -r layout/javrik_core.py
+	$(KLAYOUT_RUN) -zz -rd cells=$* -rd out=$(@D) -r layout/javrik_core.py
 
 # Magic's netlist of each drawn block, reduced for the whole-circuit benches
 reduced: $(REDUCED)
@@ -39,7 +44,7 @@ build/reduced/%.spice: build/layout/%.gds analog/%.sp layout/javrik_reduce.py
 
 # picture of the drawn core, committed as doc/javrik_core.png
 core-png: $(BLOCKS:%=build/layout/%.gds)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd out=doc/javrik_core.png -r layout/javrik_png.py
+	$(KLAYOUT_RUN) -zz -rd out=doc/javrik_core.png -r layout/javrik_png.py
 
 # the correlator through the stock OpenROAD flow on two cores
 FLOW_RUN = build/flow
@@ -53,7 +58,7 @@ $(FLOW_GDS): rtl/javrik_logic.sv flow/javrik_flow.py flow/config.mk flow/javrik.
 
 # picture of the routed correlator, committed as doc/javrik_logic_routed.png
 flow-png: $(FLOW_GDS) flow/routed_png.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd gds=$(FLOW_GDS) -rd out=doc/javrik_logic_routed.png -r flow/routed_png.py
+	$(KLAYOUT_RUN) -zz -rd gds=$(FLOW_GDS) -rd out=doc/javrik_logic_routed.png -r flow/routed_png.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

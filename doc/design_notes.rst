@@ -960,3 +960,17 @@ last decision that read zero and the first that read one. ``offset`` with
 nominal devices reads 12.13 mV at tt (``signoff sim signoff/javrik.toml
 offset --corner tt --samples 0`` on the sources of commit f11e915, extracted
 preamp and comparator).
+
+Parallel KLayout runs
+~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone CI run of this layout (commit 271734c) met all 27
+rows, but the planted fault ``bias_blocking_gate`` failed in its build:
+signoff builds the two bias faults at once, and KLayout stopped with
+``FileNotFoundError: /tmp/bondpad_code_pre.py`` while loading the kit's PCell
+library. The library writes each preprocessed PCell module under a fixed name
+in the temporary folder and deletes it once loaded, so two KLayout runs at
+once delete each other's file. ``make -j5 layout`` failed the same way (three
+of five blocks). The Makefile now gives every KLayout run a temporary folder
+of its own through TMPDIR, and ``make -j5 layout`` then drew all five blocks
+in three runs out of three.
