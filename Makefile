@@ -148,10 +148,12 @@ margins-png:
 	$(PYTHON) records/plots.py margins $(RECORD_RUNS)/sens_scaling doc/margins.png
 
 # RUN names the signoff runs whose values.csv files are read, the whole receiver's and each drawn block's
+# the README's results table is written beside it into build/readme_results.md
+TABLE_VALUES = build/signoff/javrik/spec/values.csv signoff/javrik.limits.toml signoff/javrik.toml \
+	$(foreach block,$(BLOCKS),build/signoff/$(block)/spec/values.csv signoff/$(block).toml)
 datasheet-table:
-	$(PYTHON) records/datasheet_table.py "$(RUN)" doc/datasheet_figures.rst \
-		build/signoff/javrik/spec/values.csv signoff/javrik.limits.toml signoff/javrik.toml \
-		$(foreach block,$(BLOCKS),build/signoff/$(block)/spec/values.csv signoff/$(block).toml)
+	$(PYTHON) records/datasheet_table.py "$(RUN)" doc/datasheet_figures.rst $(TABLE_VALUES)
+	$(PYTHON) records/datasheet_table.py --markdown "$(RUN)" build/readme_results.md $(TABLE_VALUES)
 
 RECORD_JOBS ?= 2
 MODEL_RECORDS = records/model_records.toml records/model_records.py records/model_records_tb.sv rtl/javrik_logic.sv model/javrik_afe_model.sv \

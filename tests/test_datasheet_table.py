@@ -144,3 +144,17 @@ def test_a_values_file_without_configuration_fails(tmp_path):
     status = datasheet_table.main(["datasheet_table.py", "run 1", str(out), str(tmp_path / "values.csv"),
                                    str(tmp_path / "rows.toml"), str(tmp_path / "block.csv")])
     assert status == 1
+
+
+def test_markdown_holds_the_same_rows(tmp_path):
+    (tmp_path / "rows.toml").write_text(ROWS)
+    (tmp_path / "values.csv").write_text(VALUES)
+    out = tmp_path / "table.md"
+    status = datasheet_table.main(["datasheet_table.py", "--markdown", "run 1", str(out),
+                                   str(tmp_path / "values.csv"), str(tmp_path / "rows.toml")])
+    assert status == 0
+    lines = out.read_text().splitlines()
+    assert "from run 1" in lines[0]
+    assert lines[2] == "| Row | Limit | tt | slow_cold | fast_hot | Source |"
+    assert "| BER 1e-3 sensitivity (`sensitivity`) | at most -36 dBm | -47.5 dBm | -51.7 dBm | -43.6 dBm |" in lines[4]
+    assert len(lines) == 4 + 3
