@@ -145,15 +145,16 @@ Characteristics
 
 Every row of the specification and every row of the project's own is listed
 below with its value at each corner it is judged at, its limit and its
-source. The values come from the whole signoff run named in the table's
-first line. "Extracted core" means the detector, averager, preamp and
-comparator simulated from Magic's extracted netlists of their layouts,
-reduced by ``layout/javrik_reduce.py``, with the bias block's schematic;
-signoff labelled such rows as met on the schematic, because in that run the
-bias block had no layout. The bias block is drawn since commit c6d8b11, and
-the whole-circuit benches now simulate every analog block as its extracted
-layout; the figures of that commit are in the README and in
-``doc/design_notes.rst`` (Bias layout).
+source. The values come from the signoff runs named in the table's first
+line, the whole receiver's and each drawn block's. The view in the Source
+column is signoff's netlist label for the figure. "Configured" is the
+configuration's views, Magic's extracted netlists of all five analog blocks
+reduced by ``layout/javrik_reduce.py``. "Extracted" is a drawn block's own
+extraction in its own configuration. "Schematic" marks the wake benches only
+because they place the kit's sg13g2_buf_1 cells on the logic's outputs, which
+come from the kit's SPICE netlist, while their analog blocks are the same
+extracted views. The offset's sigma carries its standard error from 30
+samples.
 
 .. include:: datasheet_figures.rst
 
@@ -242,9 +243,6 @@ Departures from the specification
   with the drain at 0.91 V, 75 pA at fast_hot with the drain at 1.11 V,
   ``make pseudo-resistor``, schematic) lifts VG 28 mV (tt) to 60 mV (fast_hot) above VBED through a
   pseudo-resistor, against the 3 mV that the bias must hold.
-- In the run of the figure table the bias block was its schematic, with
-  estimated wire loads. The bias block is drawn since commit c6d8b11, and
-  the whole-circuit benches now simulate its extracted layout.
 - The detector has a PD port, and PMOS headers open R_L and the preamp's
   mirror in power-down.
 - The whole-circuit benches simulate the extracted netlists reduced by
@@ -257,24 +255,10 @@ Rows not met
 ------------
 
 Every row of the specification and of the project's own is met in the run
-named above, which ended SIGNOFF PASS. The open items that CI prints from
-``signoff/pending`` are two budgets of the simulation cost, out of reach
-after three recorded attempts each:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Budget
-     - Target
-     - Best figure
-   * - CPU time of one whole-circuit run at tt, one thread
-     - 35 CPU minutes
-     - 65.5 CPU minutes (wake, extracted core)
-   * - CI on 8 cores with the extracted core
-     - 60 minutes (the specification aims at 30)
-     - 74 minutes (clean-clone run of commit 991f616), 79 minutes in the run
-       named above, which also runs the model, logic and flow benches
-
-The carrier's cost is set by about 36,600 carrier cycles of the code at
-31 or more time points each, through about 80 PSP devices, and is analysed
+named above, which ended SIGNOFF PASS, and ``signoff/pending`` is empty.
+The two budgets of the simulation cost that had stood as out of reach are
+met in that run on its machine: one whole-circuit run took 26.0 CPU minutes
+at tt against 35, and CI 44 minutes on 8 cores against 60. On the machine of
+earlier runs the same kind of run took 65.5 CPU minutes and CI 74 to 79
+minutes, so both figures depend on the host. The carrier's cost is analysed
 in ``doc/design_notes.rst`` (Cost of the carrier).

@@ -875,6 +875,18 @@ about three times a point. The removal of every rejected point would bring a
 wake run from 65.5 to about 51 CPU minutes at tt, still above the 35-minute
 budget, and CI to about an hour.
 
+Those figures were measured on the machine of the CI runs of commits 991f616
+and 6d91b78. On the machine of the clean-clone CI run of commit 66f4e51 the
+same kind of wake run took 26.0 CPU minutes at tt and CI 44 minutes on
+8 cores with nothing else running, both inside their budgets, and the two
+rows left ``signoff/pending``. Most of the change follows the host: a wake
+run of commit 34d1573, before the pad diodes and the drawn bias, took between
+30 and 40 CPU minutes there beside other runs, and a run that shares the
+machine costs more CPU time (34.8 CPU minutes at tt in the CI run of commit
+271734c beside a -20 dBm records run). The budgets hold on such a machine
+only. On the earlier one they would again be missed by about the same
+factor.
+
 Sensitivity from one transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

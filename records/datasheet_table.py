@@ -15,29 +15,31 @@ import tomllib
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
-# what each bench simulates, with the view that the run gives
+# what each bench simulates; the view is signoff's netlist column of the run
 SOURCES = {
-    "wake": "{view} analog front end, RTL in Icarus",
-    "wake_flipped": "{view} analog front end, RTL in Icarus",
-    "wake_silent": "{view} analog front end, RTL in Icarus",
-    "sens": "{view} front end, preamp and comparator",
-    "gain": "{view} detector and bench match",
-    "offset": "{view} preamp and comparator, mismatch",
-    "iq": "{view} analog front end",
-    "pd": "{view} analog front end",
-    "wakeup": "{view} analog front end, RTL in Icarus",
-    "isi": "{view} front end",
-    "isi_strong": "{view} front end and bench match with its ESD diodes",
-    "headroom": "{view} bias, detector and preamp, mismatch",
-    "model": "model against the {view} front end",
+    "wake": "analog front end, RTL in Icarus",
+    "wake_flipped": "analog front end, RTL in Icarus",
+    "wake_silent": "analog front end, RTL in Icarus",
+    "sens": "front end, preamp and comparator",
+    "gain": "detector and bench match",
+    "offset": "preamp and comparator, mismatch",
+    "iq": "analog front end",
+    "pd": "analog front end",
+    "wakeup": "analog front end, RTL in Icarus",
+    "isi": "front end",
+    "isi_strong": "front end and bench match with its ESD diodes",
+    "headroom": "bias, detector and preamp, mismatch",
+    "model": "model against the front end",
     "logic": "RTL and model in Icarus",
     "flow": "routed layout, OpenROAD",
-    "detector_envelope": "{view} detector alone",
-    "averager_tau": "{view} averager alone",
-    "preamp_trip": "{view} preamp alone",
-    "comparator_decide": "{view} comparator alone",
+    "bias_vbed": "bias alone",
+    "detector_envelope": "detector alone",
+    "averager_tau": "averager alone",
+    "preamp_trip": "preamp alone",
+    "comparator_decide": "comparator alone",
 }
-VIEWS = {"layout": "extracted", "schematic": "schematic"}
+# signoff's netlist column: a drawn cell's own extraction, the configuration's views, or a schematic
+VIEWS = {"layout": "extracted", "configured": "configured", "schematic": "schematic"}
 
 
 class TableError(Exception):
@@ -68,7 +70,7 @@ def read_values(path):
 
 def source_text(bench, found):
     views = sorted({VIEWS[netlist] for cells in found.values() for _, _, netlist in cells})
-    return SOURCES[bench].format(view=" and ".join(views))
+    return f"{SOURCES[bench]} ({' and '.join(views)})"
 
 
 def limit_text(row):

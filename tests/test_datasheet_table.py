@@ -87,11 +87,11 @@ def test_sample_range_in_both_orders(tmp_path, order):
 def test_view_is_read_from_the_run(tmp_path):
     status, out = write(tmp_path)
     assert status == 0
-    assert "schematic front end, preamp and comparator" in out.read_text()
-    status, out = write(tmp_path, values=VALUES.replace("schematic", "layout"))
+    assert "front end, preamp and comparator (schematic)" in out.read_text()
+    status, out = write(tmp_path, values=VALUES.replace("schematic", "configured"))
     assert status == 0
     text = out.read_text()
-    assert "extracted front end, preamp and comparator" in text
+    assert "front end, preamp and comparator (configured)" in text
     assert "schematic" not in text
 
 
@@ -99,7 +99,7 @@ def test_mixed_views_are_both_named(tmp_path):
     values = VALUES.replace("sample 2,0.64,V,schematic", "sample 2,0.64,V,layout")
     status, out = write(tmp_path, values=values)
     assert status == 0
-    assert "extracted and schematic bias, detector and preamp" in out.read_text()
+    assert "bias, detector and preamp, mismatch (extracted and schematic)" in out.read_text()
 
 
 def test_an_unknown_netlist_fails(tmp_path):
@@ -135,7 +135,7 @@ def test_block_configurations_follow_the_receiver(tmp_path):
     assert status == 0
     text = out.read_text()
     assert text.index("``sensitivity``") < text.index("``trip_point``")
-    assert "9.2 mV" in text and "extracted preamp alone" in text
+    assert "9.2 mV" in text and "preamp alone (extracted)" in text
 
 
 def test_a_values_file_without_configuration_fails(tmp_path):
@@ -156,5 +156,5 @@ def test_markdown_holds_the_same_rows(tmp_path):
     lines = out.read_text().splitlines()
     assert "from run 1" in lines[0]
     assert lines[2] == "| Row | Limit | tt | slow_cold | fast_hot | Source |"
-    assert "| BER 1e-3 sensitivity (`sensitivity`) | at most -36 dBm | -47.5 dBm | -51.7 dBm | -43.6 dBm |" in lines[4]
+    assert lines[4].startswith("| BER 1e-3 sensitivity (`sensitivity`) | at most -36 dBm | -47.5 dBm | -51.7 dBm | -43.6 dBm |")
     assert len(lines) == 4 + 3
