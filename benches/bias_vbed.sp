@@ -4,9 +4,7 @@
 .include benches/javrik_bench.inc
 
 * The figure comes from a transient, not from .op: PD falls at 1 us as after power-down, and
-* VBED is averaged over the last 5 us of 30 us. A measure that fails stops the run, because
-* the printed figures are computed from it. No measure is named after a node: ngspice then
-* reads the node as the measure's scalar in later measures.
+* the post script averages VBED over the last 5 us of 30 us.
 
 VDDA VDDA 0 {vdd}
 XREF IREF bench_reference
@@ -25,19 +23,7 @@ CWVBT VBT 0 10f
 .control
 save v(vbed) v(vbt) vib#branch
 tran 10n 30u 0 50n
-meas tran vbed_late avg v(vbed) from=25u to=30u
-meas tran vbed_early avg v(vbed) from=15u to=20u
-meas tran vbt_late avg v(vbt) from=25u to=30u
-meas tran iref_late avg vib#branch from=25u to=30u
-let vbed_mv = vbed_late*1000
-let vbt_mv = vbt_late*1000
-let drift_mv = (vbed_late - vbed_early)*1000
-let iref_na = iref_late*1e9
-let vbed_shift_mv = vbed_mv - vbed_schematic
-echo "vbed_mv = $&vbed_mv"
-echo "vbt_mv = $&vbt_mv"
-echo "drift_mv = $&drift_mv"
-echo "iref_na = $&iref_na"
-echo "vbed_shift_mv = $&vbed_shift_mv"
+let vbed_reference = vbed_schematic + 0*v(vbed)
+wrdata bias.txt v(vbed) v(vbt) vib#branch vbed_reference
 .endc
 .end
