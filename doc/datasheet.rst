@@ -84,7 +84,8 @@ Ports
    * - VDDA, VDDD, VSS
      - supply
      - 1.08 V to 1.32 V, common ground
-     - analog supply, logic supply, ground
+     - one supply on two pins, tied together so that PD and the logic's
+       outputs reach the level of VDDA; ground
 
 Timing rules
 ~~~~~~~~~~~~
@@ -116,7 +117,8 @@ Operating conditions
    * - Quantity
      - Condition
    * - Supply VDDA, VDDD
-     - 1.08 V to 1.32 V (1.2 V typical)
+     - 1.08 V to 1.32 V (1.2 V typical), one supply: VDDA and VDDD tied
+       together
    * - Temperature
      - -40 C to 85 C
    * - Carrier

@@ -256,6 +256,11 @@ and one clean-clone CI run.
      - moderate
      - Every make target that simulates depends on the layout, extraction, reduction and RTL that it needs.
      - ``make wake`` on a fresh clone (README, Set-up and commands).
+   * - 38
+     - VDDA and VDDD were each given 1.08 V to 1.32 V; a VDDD below VDDA leaves the power-down headers, driven at VDDD levels, partly on.
+     - serious
+     - README and datasheet: one supply, tied.
+     - No bench; every bench ties them.
    * - L1
      - The model ignored IBIAS and changed D at the rising edge with no delay, so a logic that samples D on the rising edge passed its bench.
      - moderate

@@ -37,7 +37,7 @@ The picture is made by `make core-png` from the layout script's GDS.
 | PD | in | VDDD, active high, asynchronous | the logic releases 2.5 us to 5 us after PD falls |
 | CODE[13:0] | in | VDDD | CODE[13] is sent first. It must be stable from PD rising until the seventh falling CLK edge after PD falls, with CLK running after PD falls. It is loaded on every falling edge while the warm-up holds PRE_A, which falls on the sixth edge (the seventh when PD falls within the synchroniser's recovery time before an edge). A zero code never wakes. An all-ones code wakes on any carrier held for 70 us. |
 | IRQ | out | VDDD | set on the code, cleared only by PD |
-| VDDA, VDDD, VSS | supply | 1.08 V to 1.32 V, common ground | |
+| VDDA, VDDD, VSS | supply | 1.08 V to 1.32 V, common ground | VDDA and VDDD are one supply and must be tied together, so that PD and the logic's outputs reach the level of VDDA |
 
 ## Blocks
 
