@@ -74,7 +74,8 @@ The figures below come from one clean-clone run of `.ci/run` on commit
 66f4e51 (`bash .ci/run` with an empty HOME, CI=true, 8 cores, nothing else
 running), which ended SIGNOFF PASS for the whole receiver (27 of 27 rows, 5
 of 5 planted faults) and for each of the five drawn blocks, with exit 0 after
-44 minutes (2611 s), against the landing's limit of 120 minutes. Every
+44 minutes (2611 s), over the specification's aim of 30 minutes (listed in
+`signoff/pending`) and inside the landing's limit of 120 minutes. Every
 analog block is its reduced extracted layout in every whole-circuit bench.
 The Source column gives signoff's netlist label for each figure: configured
 means the views that the configuration lists, which are the five reduced
@@ -243,9 +244,12 @@ time as wall time.
 The sampled runs took 249 CPU minutes in all, 142 of them in the six wake
 runs. The six wake runs set the wall time: signoff starts runs in the order
 of the locked rows, so they start together and the shorter runs fill the
-cores that are left. CI took 44 minutes against the 60 that the architecture
+cores that are left. CI took 44 minutes against the specification's aim of
+30 (missed, and listed in `signoff/pending`), the 60 that the architecture
 budgets and the landing's 120, and one wake run 26.0 CPU minutes at tt
-against its 35. Both budgets had stood as out of reach at 65 to 79 minutes
+against its 35. A later clean-clone run of commit 26e86f8, which changed
+documents only, took 46 minutes (2780 s) and ended SIGNOFF PASS; its CPU
+time was not sampled. Both budgets had stood as out of reach at 65 to 79 minutes
 and 65.5 CPU minutes on the host of the runs of commits 991f616 and 6d91b78,
 so these figures follow the machine as much as the design: on this machine
 a wake run of commit 34d1573, before the pad diodes and the drawn bias, took
