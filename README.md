@@ -74,8 +74,8 @@ The figures below come from one clean-clone run of `.ci/run` on commit
 66f4e51 (`bash .ci/run` with an empty HOME, CI=true, 8 cores, nothing else
 running), which ended SIGNOFF PASS for the whole receiver (27 of 27 rows, 5
 of 5 planted faults) and for each of the five drawn blocks, with exit 0 after
-44 minutes (2611 s), over the specification's aim of 30 minutes (listed in
-`signoff/pending`) and inside the landing's limit of 120 minutes. Every
+44 minutes (2611 s); its time against the specification's aim of 30
+minutes is under Simulation cost. Every
 analog block is its reduced extracted layout in every whole-circuit bench.
 The Source column gives signoff's netlist label for each figure: configured
 means the views that the configuration lists, which are the five reduced
