@@ -44,6 +44,16 @@ TRIP = """* sens trip point at the silence level of VE
 """
 
 
+# d_cosim goes on with no ports when vvp cannot open its image, and says so
+# only in these lines
+COSIM_FAULTS = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+
+
+def is_error(line):
+    """Whether a line of an ngspice log reports an error or a co-simulation that did not start."""
+    return line.startswith("Error") or "error:" in line.lower() or any(fault in line for fault in COSIM_FAULTS)
+
+
 def simulate(folder, name, text):
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
@@ -51,7 +61,7 @@ def simulate(folder, name, text):
     with open(os.path.join(folder, name + ".log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, name + ".log")) as log:
-        errors = [line.strip() for line in log if line.startswith("Error") or "error:" in line.lower()]
+        errors = [line.strip() for line in log if is_error(line)]
     if done.returncode != 0 or errors:
         raise RuntimeError(f"{name}: ngspice exit {done.returncode}, {'; '.join(errors[:3])}")
 

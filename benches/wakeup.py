@@ -6,10 +6,17 @@ the silence.
 """
 
 import os
+import shutil
 import sys
 
 import sens
 import wakeup_post
+
+# ngspice lowercases the strings of a model card, so an absolute path with a
+# capital letter in it no longer names the image and the logic runs with no
+# ports. The image is copied into the run folder, where ngspice runs, under a
+# lowercase name.
+IMAGE = "javrik_logic_pair.vvp"
 
 STANDARD_CELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -17,7 +24,7 @@ DECK = """* wakeup {name}
 .include {header}
 .include {netlist}
 .include {cells}
-.model javrik_logic_vvp d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/javrik_logic_pair.vvp"]
+.model javrik_logic_vvp d_cosim simulation="ivlng" sim_args=["./{image}"]
 .include {root}/benches/javrik_bench.inc
 .include {root}/benches/javrik_logic_cosim.inc
 .include {root}/analog/javrik_afe.sp
@@ -31,8 +38,9 @@ def main():
     paths = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
              "root": os.getcwd(), "cells": STANDARD_CELLS.format(pdk=os.environ["PDK_ROOT"])}
     try:
+        shutil.copyfile(os.path.join(paths["root"], "build", "rtl", IMAGE), os.path.join(folder, IMAGE))
         for name in ("silence", "one"):
-            sens.simulate(folder, "wakeup_" + name, DECK.format(name=name, **paths))
+            sens.simulate(folder, "wakeup_" + name, DECK.format(name=name, image=IMAGE, **paths))
     except (OSError, RuntimeError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1

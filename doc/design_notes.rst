@@ -986,3 +986,26 @@ once delete each other's file. ``make -j5 layout`` failed the same way (three
 of five blocks). The Makefile now gives every KLayout run a temporary folder
 of its own through TMPDIR, and ``make -j5 layout`` then drew all five blocks
 in three runs out of three.
+
+The logic's image in a path with capitals
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone CI run of commit ba5f568 in a folder made by ``mktemp -d``
+(``/tmp/tmp.VVtBffnsa9``) failed ``wake_time`` at every corner: at tt and
+fast_hot ``wakeup_post`` found that PRE_A never fell, and at slow_cold the
+silence deck stopped with no CPU time, both of ngspice's threads waiting in
+the Icarus shim, until signoff's 60-minute time-out; the run took 93 minutes
+(5553 s) and ended SIGNOFF FAIL. ``wakeup.py`` wrote the
+image's absolute path into the d_cosim model card, and ngspice lowercases the
+strings of a model card, so vvp could not open
+``/tmp/tmp.vvtbffnsa9/.../javrik_logic_pair.vvp``; d_cosim went on with no
+ports, the logic's outputs stayed at 0 V, and the log said so only in a
+warning that the deck's error scan did not read. Earlier runs were in
+lowercase paths. The wake decks were not hit, because signoff copies the
+image that ``$ROOT`` names into the run folder. ``wakeup.py`` now copies the
+image into its run folder under a lowercase name and names it relative to
+the folder, and ``sens.simulate`` fails a run whose log says that vvp could
+not open its image or that the co-simulator's port counts differ
+(``tests/test_sens_simulate.py``). The slow_cold hang was not reproduced:
+600 runs of the same silence deck cut to 300 ns, with the image found, all
+ended.
