@@ -247,9 +247,12 @@ of the locked rows, so they start together and the shorter runs fill the
 cores that are left. CI took 44 minutes against the specification's aim of
 30 (missed, and listed in `signoff/pending`), the 60 that the architecture
 budgets and the landing's 120, and one wake run 26.0 CPU minutes at tt
-against its 35. A later clean-clone run of commit 26e86f8, which changed
-documents only, took 46 minutes (2780 s) and ended SIGNOFF PASS; its CPU
-time was not sampled. Both budgets had stood as out of reach at 65 to 79 minutes
+against its 35. Two later clean-clone runs ended SIGNOFF PASS with exit 0 (27 of
+27 rows, 5 of 5 planted faults, the five drawn blocks): commit 26e86f8 in 46
+minutes (2780 s), with no lock to compare, and commit fa692de in 50 minutes
+(2984 s), in a folder from `mktemp -d` with capitals in its name and with
+signoff's lock check run (design notes, The logic's image in a path with
+capitals). Their CPU time was not sampled. Both budgets had stood as out of reach at 65 to 79 minutes
 and 65.5 CPU minutes on the host of the runs of commits 991f616 and 6d91b78,
 so these figures follow the machine as much as the design: on this machine
 a wake run of commit 34d1573, before the pad diodes and the drawn bias, took
